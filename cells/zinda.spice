@@ -1,0 +1,7 @@
+.subckt zinda vdd vss inp inn out pd ready
+xref vdd vss pd pd_b vbn vbp zinda_ref
+xbias vdd vss pd vbn vbp pd_b tie tie_b ready ibias vrn zinda_bias
+xin vdd vss inp inn o1 ncm ibias pd pd_b tie tie_b zinda_input
+xs2 vdd vss o1 ncm x2 pd pd_b zinda_stage2
+xout vdd vss o1 x2 out vrn pd pd_b tie tie_b zinda_output
+.ends zinda

@@ -1,0 +1,2 @@
+.subckt zinda_ref vdd vss pd pd_b vbn vbp
+.ends zinda_ref
