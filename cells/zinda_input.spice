@@ -1,2 +1,60 @@
 .subckt zinda_input vdd vss inp inn o1 ncm ibias pd pd_b tie tie_b
+
+* PAIR AND REPLICA
+XM1 o1 g1 vdd inp sg13_lv_pmos w=60u l=2u ng=10      ; 120 um2 for offset through the bulk, weak inversion at 5 uA
+XM2 o2 g2 vdd inn sg13_lv_pmos w=60u l=2u ng=10      ; matched to M1
+XMR ibias ibias vdd inp sg13_lv_pmos w=12u l=2u ng=2  ; 1:5 of the pair, its well follows the common mode
+
+* COUPLING CAPACITORS
+XCin1 g1 inp cap_cmim w=45u l=45u                     ; 3 pF keeps the gate attenuation near 0.75
+XCin2 g2 inn cap_cmim w=45u l=45u
+Cp_cin1 inp vss 150f                                  ; bottom-plate parasitic, about 5 percent
+Cp_cin2 inn vss 150f
+
+* PSEUDO-RESISTORS
+* The pair leaks about 15 pA of gate current per device, so the gate resistors are biased channels
+* of about 200 MOhm rather than off devices. Their wells sit on vqfg, which keeps the junctions beside
+* the floating gates at zero bias.
+XMPSr psg psg ibias ibias sg13_lv_pmos w=10u l=1u     ; replica diode of the gate resistors
+XMNps psg ncm vss vss sg13_lv_nmos w=0.15u l=20u      ; about 20 nA from the load's gate line
+XMPS1 g1 psg ibias ibias sg13_lv_pmos w=0.15u l=2u    ; 1:130 of the replica, near 200 MOhm
+XMPS2 g2 psg ibias ibias sg13_lv_pmos w=0.15u l=2u
+
+* TIES
+XMTn1 g1 tie ibias vss sg13_lv_nmos w=1u l=2u         ; long channel still conducts at the bias line at slow_cold
+XMTp1 g1 tie_b ibias ibias sg13_lv_pmos w=1u l=1u
+XMTn2 g2 tie ibias vss sg13_lv_nmos w=1u l=2u
+XMTp2 g2 tie_b ibias ibias sg13_lv_pmos w=1u l=1u
+XMup ibias pd_b vdd vdd sg13_lv_pmos w=1u l=0.13u     ; bias line to vdd in power-down
+
+* LOADS
+XM3 o1 ncm s3 vss sg13_lv_nmos w=8u l=4u ng=2         ; strong inversion keeps gm3 under half of gm1
+XM4 o2 ncm s4 vss sg13_lv_nmos w=8u l=4u ng=2
+XMF3 s3 pd_b vss vss sg13_lv_nmos w=4u l=0.13u        ; footer, cuts leakage of the long load
+XMF4 s4 pd_b vss vss sg13_lv_nmos w=4u l=0.13u
+XR1 o1 ncm vss rhigh w=0.5u l=474u b=0                ; 1.4 MOhm, A1 limited by the drains' own resistance
+XR2 o2 ncm vss rhigh w=0.5u l=474u b=0
+* CR sits across R2 alone. M4 becomes a diode above the load's corner and M3 mirrors the inn current
+* into o1. A shunt across R1 too would feed ncm into o1 with the wrong sign above gm3/CR.
+XCR2 o2 ncm cap_cmim w=10u l=10u                      ; 150 fF, corner near 800 kHz
+
+* POWER-DOWN CLAMPS
+XMC1 o1 pd vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMC2 o2 pd vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMCn ncm pd vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* WELL JUNCTIONS
+* The n-well of each pair device is its own node, and no MOS model carries its junction to the substrate.
+Dw1 vss inp nwell_junction area=900                   ; M1 and MR well, about 900 um2
+Dw2 vss inn nwell_junction area=700
+.model nwell_junction d is=5e-20 cjo=1e-16 m=0.4 vj=0.6 eg=1.17 xti=3 n=1.02
+
+* WIRE LOADS
+Cw_o1 o1 vss 10f
+Cw_o2 o2 vss 5f
+Cw_ncm ncm vss 10f
+Cw_g1 g1 vss 5f
+Cw_g2 g2 vss 5f
+Cw_ibias ibias vss 10f
+
 .ends zinda_input

@@ -1,0 +1,30 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BENCHES := inverting openloop noise offset wake powerup pd power psrr bias
+
+.PHONY: check test signoff typical sizing crossings clean
+
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || exit 1; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q -E '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
+
+typical:
+	@for bench in $(BENCHES); do signoff sim signoff/zinda.toml $$bench --corner tt || exit 1; done
+
+sizing:
+	$(PYTHON) sizing/gmid.py --out build/sizing
+
+crossings:
+	$(PYTHON) scripts/crossings.py --out build/crossings
+
+clean:
+	rm -rf build

@@ -1,0 +1,27 @@
+ZINDA offset testbench
+.include cells/zinda.spice
+
+* SUPPLY AND CONTROL
+Vsup sup 0 {vdd}
+Rsup sup vdd 0.5
+Vpd pdsrc 0 0
+Rpd pdsrc pd 1k
+Cready ready 0 10f
+
+* FOLLOWER AT VDD-0.3 V
+Vcm cm 0 {vdd-0.3}
+Rs cm inp 1k
+xdut vdd 0 inp inn out pd ready zinda
+CL out 0 33p
+Rfb out inn 1k
+
+.control
+op
+let vos_mv = 1000*(v(out)-v(inp))
+let dg1 = 1000*(v(xdut.xin.g1)-v(xdut.ibias))
+let dg2 = 1000*(v(xdut.xin.g2)-v(xdut.ibias))
+echo "vos_mv = $&vos_mv"
+echo "dg1_mv = $&dg1"
+echo "dg2_mv = $&dg2"
+.endc
+.end

@@ -1,0 +1,43 @@
+ZINDA open-loop testbench
+.include cells/zinda.spice
+
+* SUPPLY AND CONTROL
+Vsup sup 0 {vdd}
+Rsup sup vdd 0.5
+Vpd pdsrc 0 0
+Rpd pdsrc pd 1k
+Cready ready 0 10f
+
+* FOLLOWER LOOP
+* The loop is closed at DC through Lfb and broken above a few uHz, and the test signal enters
+* on inn, so the loop gain includes the path through o2 and ncm.
+Vcm cm 0 {vdd-0.3}
+Rs cm inp 1k
+xdut vdd 0 inp inn out pd ready zinda
+CL out 0 33p
+Lfb out inn 1G
+Cfb inn acin 1
+Vac acin 0 dc 0 ac 1
+
+.control
+op
+let dg1 = 1000*(v(xdut.xin.g1)-v(xdut.ibias))
+let dg2 = 1000*(v(xdut.xin.g2)-v(xdut.ibias))
+echo "dg1_mv = $&dg1"
+echo "dg2_mv = $&dg2"
+let co1 = 1e12*(@n.xdut.xs2.xm5a.nsg13_lv_nmos[cgg] + @n.xdut.xin.xm1.nsg13_lv_pmos[cdd] + @n.xdut.xin.xm3.nsg13_lv_nmos[cdd])
+echo "co1_pf = $&co1"
+ac dec 40 1e-4 1e9
+let loop = -v(out)/v(inn)
+let mag = db(loop)
+let phase = 180/pi*cph(loop)
+meas ac dc_gain_db find mag at=1e-3
+meas ac ugbw_hz when mag=0
+meas ac phase_u find phase when mag=0
+let ugbw_mhz = ugbw_hz/1e6
+let pm_deg = 180 + phase_u
+echo "dc_gain_db = $&dc_gain_db"
+echo "ugbw_mhz = $&ugbw_mhz"
+echo "pm_deg = $&pm_deg"
+.endc
+.end

@@ -1,0 +1,55 @@
+ZINDA power-up testbench
+.include cells/zinda.spice
+.param tramp=100u
+.csparam tstop={tramp+40u}
+.csparam tend={tramp}
+
+* SUPPLY RAMP WITH PD LOW
+* The DC value gives the settled follower at full supply for the operating point.
+Vsup sup 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+Rsup sup vdd 0.5
+Vpd pdsrc 0 0
+Rpd pdsrc pd 1k
+Cready ready 0 10f
+
+* FOLLOWER AT VDD(t)-0.3 V
+Bcm cm 0 v = max(v(sup)-0.3, 0)
+Rs cm inp 1k
+xdut vdd 0 inp inn out pd ready zinda
+CL out 0 33p
+Rfb out inn 1k
+
+.options method=gear reltol=1e-4
+.control
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+op
+let iref_ua = 1e6*@n.xdut.xref.xm3.nsg13_lv_pmos[ids]
+let dg1 = 1000*(v(xdut.xin.g1)-v(xdut.ibias))
+let dg2 = 1000*(v(xdut.xin.g2)-v(xdut.ibias))
+echo "iref_ua = $&iref_ua"
+echo "dg1_mv = $&dg1"
+echo "dg2_mv = $&dg2"
+save out ready sup xdut.xin.g1 xdut.xin.g2 xdut.ibias @n.xdut.xref.xm3.nsg13_lv_pmos[ids]
+tran 10n $&tstop
+let vhalf = v(sup)[length(time)-1]/2
+meas tran tready when v(ready)=$&vhalf rise=1
+meas tran g1_ready find v(xdut.xin.g1) when v(ready)=$&vhalf rise=1
+meas tran g2_ready find v(xdut.xin.g2) when v(ready)=$&vhalf rise=1
+meas tran q_ready find v(xdut.ibias) when v(ready)=$&vhalf rise=1
+let ready_after_ramp_us = 1e6*(tready-tend)
+let dg1q_ready_mv = 1000*(g1_ready-q_ready)
+let dg12_ready_mv = 1000*(g1_ready-g2_ready)
+echo "ready_after_ramp_us = $&ready_after_ramp_us"
+echo "dg1q_ready_mv = $&dg1q_ready_mv"
+echo "dg12_ready_mv = $&dg12_ready_mv"
+let iref = @n.xdut.xref.xm3.nsg13_lv_pmos[ids]
+linearize out iref
+let start = tend
+let final_settle_us = op1.v(out)
+let final_ref_settle_us = op1.@n.xdut.xref.xm3.nsg13_lv_pmos[ids]
+wrdata powerup.txt v(out) iref
+print start final_settle_us final_ref_settle_us > settle_ref.txt
+.endc
+.end

@@ -1,0 +1,28 @@
+ZINDA supply rejection testbench
+.include cells/zinda.spice
+
+* SUPPLY WITH TEST SIGNAL
+Vsup sup 0 dc {vdd} ac 1
+Rsup sup vdd 0.5
+Vpd pdsrc 0 0
+Rpd pdsrc pd 1k
+Cready ready 0 10f
+
+* FOLLOWER
+* The input is held at a fixed level, not at VDD-0.3 V, so that it does not carry the supply signal.
+Vcm cm 0 {vdd-0.3}
+Rs cm inp 1k
+xdut vdd 0 inp inn out pd ready zinda
+CL out 0 33p
+Rfb out inn 1k
+
+.control
+op
+ac dec 10 1e-4 1e6
+let rejection = db(v(sup)/v(out))
+meas ac psrr_dc_db find rejection at=1e-3
+meas ac psrr_10khz_db find rejection at=1e4
+echo "psrr_dc_db = $&psrr_dc_db"
+echo "psrr_10khz_db = $&psrr_10khz_db"
+.endc
+.end

@@ -1,0 +1,49 @@
+ZINDA wake-up testbench
+.include cells/zinda.spice
+
+* SUPPLY AND CONTROL
+* pd is low for the operating point, which gives the settled follower's final value, and starts
+* high in the transient, so the run begins from the follower's own power-down state.
+Vsup sup 0 {vdd}
+Rsup sup vdd 0.5
+Vpd pdsrc 0 dc 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
+Rpd pdsrc pd 1k
+Cready ready 0 10f
+
+* FOLLOWER AT VDD-0.3 V
+Vcm cm 0 {vdd-0.3}
+Rs cm inp 1k
+xdut vdd 0 inp inn out pd ready zinda
+CL out 0 33p
+Rfb out inn 1k
+
+.options method=gear reltol=1e-4
+.control
+set numdgt=12
+set wr_singlescale
+set wr_vecnames
+op
+let dg1 = 1000*(v(xdut.xin.g1)-v(xdut.ibias))
+let dg2 = 1000*(v(xdut.xin.g2)-v(xdut.ibias))
+echo "dg1_mv = $&dg1"
+echo "dg2_mv = $&dg2"
+save out ready sup xdut.xin.g1 xdut.xin.g2 xdut.ibias
+tran 10n 60u
+let vhalf = v(sup)[0]/2
+meas tran tready when v(ready)=$&vhalf rise=1
+meas tran g1_ready find v(xdut.xin.g1) when v(ready)=$&vhalf rise=1
+meas tran g2_ready find v(xdut.xin.g2) when v(ready)=$&vhalf rise=1
+meas tran q_ready find v(xdut.ibias) when v(ready)=$&vhalf rise=1
+let ready_us = 1e6*(tready-2.005e-6)
+let dg1q_ready_mv = 1000*(g1_ready-q_ready)
+let dg12_ready_mv = 1000*(g1_ready-g2_ready)
+echo "ready_us = $&ready_us"
+echo "dg1q_ready_mv = $&dg1q_ready_mv"
+echo "dg12_ready_mv = $&dg12_ready_mv"
+linearize out
+let start = 2.005e-6
+let final_settle_us = op1.v(out)
+wrdata wake.txt v(out)
+print start final_settle_us > settle_ref.txt
+.endc
+.end
