@@ -21,10 +21,10 @@ XMPS1 g1 psg ibias ibias sg13_lv_pmos w=0.15u l=2u    ; 1:130 of the replica, ne
 XMPS2 g2 psg ibias ibias sg13_lv_pmos w=0.15u l=2u
 
 * TIES
-XMTn1 g1 tie ibias vss sg13_lv_nmos w=1u l=2u         ; long channel still conducts at the bias line at slow_cold
-XMTp1 g1 tie_b ibias ibias sg13_lv_pmos w=1u l=1u
-XMTn2 g2 tie ibias vss sg13_lv_nmos w=1u l=2u
-XMTp2 g2 tie_b ibias ibias sg13_lv_pmos w=1u l=1u
+XMTn1 g1 tie ibias vss sg13_lv_nmos w=4u l=2u         ; long channel still conducts at the bias line at slow_cold
+XMTp1 g1 tie_b ibias ibias sg13_lv_pmos w=4u l=1u      ; restores a 3 pF gate within about 1 us
+XMTn2 g2 tie ibias vss sg13_lv_nmos w=4u l=2u
+XMTp2 g2 tie_b ibias ibias sg13_lv_pmos w=4u l=1u
 XMup ibias pd_b vdd vdd sg13_lv_pmos w=1u l=0.13u     ; bias line to vdd in power-down
 
 * LOADS

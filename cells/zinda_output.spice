@@ -1,9 +1,9 @@
 .subckt zinda_output vdd vss o1 x2 out vrn pd pd_b tie tie_b
 
 * OUTPUT DEVICES
-XMPO out x2 vdd vdd sg13_lv_pmos w=75u l=1u ng=10     ; 7.5 x M6a, room above the 70 uA that MNO sets
-XMNO out gn sn vss sg13_lv_nmos w=50u l=1u ng=10      ; 50 vrn units, 70 uA with its higher drain voltage
-XMFO sn pd_b vss vss sg13_lv_nmos w=50u l=0.13u ng=10 ; footer scaled like the replica's
+XMPO out x2 vdd vdd sg13_lv_pmos w=150u l=1u ng=20    ; 15 x M6a, wide for gm/ID above 12 at fast_hot
+XMNO out gn sn vss sg13_lv_nmos w=60u l=1u ng=10      ; 60 vrn units, near 80 uA with its higher drain voltage
+XMFO sn pd_b vss vss sg13_lv_nmos w=60u l=0.13u ng=10 ; footer scaled like the replica's
 
 * CLASS-AB COUPLING
 XCAB gn x2 cap_cmim w=36u l=36u                       ; 2 pF against the gate of MNO
@@ -11,15 +11,15 @@ Cp_cab x2 vss 100f
 XMNSr nsg nsg vrn vss sg13_lv_nmos w=10u l=1u        ; replica diode of the gate resistor
 XMPns nsg x2 vdd vdd sg13_lv_pmos w=0.15u l=20u       ; a few nA from the stage-2 mirror line
 XMNS1 gn nsg vrn vss sg13_lv_nmos w=0.3u l=0.3u       ; tens of MOhm against the gate current of MNO
-XMTn3 gn tie vrn vss sg13_lv_nmos w=1u l=2u
-XMTp3 gn tie_b vrn vrn sg13_lv_pmos w=1u l=1u
+XMTn3 gn tie vrn vss sg13_lv_nmos w=4u l=2u         ; as the pair ties
+XMTp3 gn tie_b vrn vrn sg13_lv_pmos w=4u l=1u
 
 * COMPENSATION
-XCc1 o1 c1 cap_cmim w=47u l=47u                       ; 3.3 pF sets the unity-gain frequency near 5 MHz
+XCc1 o1 c1 cap_cmim w=48u l=48u                       ; 3.5 pF, unity gain at 3.5 to 7 MHz over the corners
 XRz1 c1 out vss rppd w=1u l=20u b=0                   ; 5 kOhm
 Cp_cc1 c1 vss 100f
-XCc2 x2 c2 cap_cmim w=37u l=37u                       ; 2 pF damps the output pole pair
-XRz2 c2 out vss rppd w=1u l=50u b=0                   ; 13 kOhm, zero near 6 MHz
+XCc2 x2 c2 cap_cmim w=45u l=45u                       ; 3 pF damps the output pole pair at fast_hot
+XRz2 c2 out vss rppd w=1u l=50u b=0                   ; 13 kOhm, larger values resonate with x2 at fast_hot
 Cp_cc2 c2 vss 50f
 
 * WIRE LOADS
