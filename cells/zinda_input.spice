@@ -13,12 +13,12 @@ Cp_cin2 inn vss 150f
 
 * PSEUDO-RESISTORS
 * The pair leaks about 15 pA of gate current per device, so the gate resistors are biased channels
-* of about 200 MOhm rather than off devices. Their wells sit on vqfg, which keeps the junctions beside
+* of about 30 MOhm rather than off devices. Their wells sit on vqfg, which keeps the junctions beside
 * the floating gates at zero bias.
 XMPSr psg psg ibias ibias sg13_lv_pmos w=10u l=1u     ; replica diode of the gate resistors
 XMNps psg ncm vss vss sg13_lv_nmos w=0.15u l=20u      ; about 20 nA from the load's gate line
-XMPS1 g1 psg ibias ibias sg13_lv_pmos w=0.15u l=2u    ; 1:130 of the replica, near 200 MOhm
-XMPS2 g2 psg ibias ibias sg13_lv_pmos w=0.15u l=2u
+XMPS1 g1 psg ibias ibias sg13_lv_pmos w=1.2u l=4u     ; 1:33 of the replica, near 30 MOhm, large for matching
+XMPS2 g2 psg ibias ibias sg13_lv_pmos w=1.2u l=4u
 
 * TIES
 XMTn1 g1 tie ibias vss sg13_lv_nmos w=4u l=2u         ; long channel still conducts at the bias line at slow_cold
@@ -28,7 +28,7 @@ XMTp2 g2 tie_b ibias ibias sg13_lv_pmos w=4u l=1u
 XMup ibias pd_b vdd vdd sg13_lv_pmos w=1u l=0.13u     ; bias line to vdd in power-down
 
 * LOADS
-XM3 o1 ncm s3 vss sg13_lv_nmos w=8u l=4u ng=2         ; strong inversion keeps gm3 under half of gm1
+XM3 o1 ncm s3 vss sg13_lv_nmos w=8u l=4u ng=2         ; strong inversion keeps gm3 under gm1
 XM4 o2 ncm s4 vss sg13_lv_nmos w=8u l=4u ng=2
 XMF3 s3 pd_b vss vss sg13_lv_nmos w=4u l=0.13u        ; footer, cuts leakage of the long load
 XMF4 s4 pd_b vss vss sg13_lv_nmos w=4u l=0.13u
