@@ -1,2 +1,80 @@
 .subckt zinda_bias vdd vss pd vbn vbp pd_b tie tie_b ready ibias vrn
+
+* POWER-DOWN INVERTER
+XMPDP pd_b pd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ; drives every footer gate of the macro
+XMPDN pd_b pd vss vss sg13_lv_nmos w=1u l=0.13u ; turns the footers off within ns
+
+* PAIR BIAS SINK
+XMB ibias_mid vbn ibias_foot vss sg13_lv_nmos w=8u l=0.5u ng=4 ; 1:1 copy of the reference unit
+XMBC ibias vbn ibias_mid vss sg13_lv_nmos w=32u l=0.5u ng=16 ; self-cascode, 2% change from 0.35 to 0.45 V below vdd
+XMBF ibias_foot pd_b vss vss sg13_lv_nmos w=1u l=0.13u ; same footer as the reference unit
+
+* OUTPUT NMOS REPLICA LINE
+XMVP vrn vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=8 ; 1:1 copy of the reference mirror
+XMVN vrn vrn vrn_foot vss sg13_lv_nmos w=1u l=1u ; one unit of MNO
+XMVF vrn_foot pd_b vss vss sg13_lv_nmos w=1u l=0.13u ; one unit of MNO's footer
+XMVK vrn pd vss vss sg13_lv_nmos w=0.5u l=0.13u ; only holds vrn in power-down
+
+* SUPPLY HEADROOM REPLICA
+* The timer charges only when a PMOS diode over an NMOS diode and the sink
+* conduct. The branch reaches 90% of its current at 0.70 V at slow_cold,
+* 0.56 V at tt and 0.43 V at fast_hot.
+XMRP stack stack vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 ; weak inversion, fits 0.75 V at slow_cold
+XMRN stack stack stack_low vss sg13_lv_nmos w=8u l=0.5u ng=4 ; weak inversion, fits 0.75 V at slow_cold
+XMCS stack_mid vbn stack_foot vss sg13_lv_nmos w=2u l=0.5u ; 1:4 of the reference unit
+XMCSC stack_low vbn stack_mid vss sg13_lv_nmos w=8u l=0.5u ng=4 ; self-cascode, as in the reference
+XMCF1 stack_foot pd_b stack_cut vss sg13_lv_nmos w=1u l=0.13u ; power-down footer
+XMCF2 stack_cut charge_b vss vss sg13_lv_nmos w=1u l=0.13u ; stops the branch once the timer has run out
+XMCH charge stack vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 ; 1:1 copy of the replica current
+
+* RAMP SENSE
+* While the supply still rises, the current through XCS, copied 4 times,
+* outweighs about Iref/30 and holds ramp high, which keeps ready low. Once the
+* timer has run out, a falling ramp latches, so supply noise cannot pull ready back.
+XCS slope vdd cap_cmim w=36u l=36u ; 2 pF, 15 nA at 7.5 mV/us
+Cbottom_sense vdd vss 0.2p
+XMSD slope slope vss vss sg13_lv_nmos w=2u l=0.13u ; minimum length leaks least, 2 um for matching
+XMSM ramp_b slope vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ; 4 times XMSD, 1.6 to 2 times the hold needed on a 100 us ramp
+XMTH ramp_b vbp vdd vdd sg13_lv_pmos w=0.5u l=2u ; narrow, so its drain edge moves Iref by well under 1%
+XMRK ramp_b pd vss vss sg13_lv_nmos w=0.5u l=0.13u ; only holds ramp_b in power-down
+XMRIP ramp ramp_b vdd vdd sg13_lv_pmos w=0.5u l=0.5u ; 0.5 um PMOS for low leakage
+XMRIN ramp ramp_b vss vss sg13_lv_nmos w=0.5u l=0.13u ; minimum NMOS
+XMRLP ramp_b ramp ramp_latch vdd sg13_lv_pmos w=0.5u l=0.5u ; far stronger than the sense current
+XMRLE ramp_latch charge_b vdd vdd sg13_lv_pmos w=0.5u l=0.5u ; same as XMRLP
+
+* TIMER
+* The inverter on charge trips near 0.38 V at slow_cold and 0.63 V at
+* fast_hot, which offsets most of the spread of Iref and of XCD.
+XCD charge vss cap_cmim w=60u l=60u ; 5.4 pF, ready near 9 us at tt, after the follower has settled with its gates tied
+XMDK charge pd vss vss sg13_lv_nmos w=1u l=0.13u ; empties XCD within the power-down pulse
+XMIP charge_b charge vdd vdd sg13_lv_pmos w=2u l=0.5u ; strong against XMIN
+XMIN charge_b charge vss vss sg13_lv_nmos w=0.15u l=4u ; weak, sets the supply-tracking threshold
+XMLP charge charge_b latch vdd sg13_lv_pmos w=0.5u l=0.5u ; latches charge high, far stronger than XMCH
+XMLE latch pd vdd vdd sg13_lv_pmos w=0.5u l=0.5u ; releases the latch in power-down
+
+* READY
+XMRDP1 ready_mid charge_b vdd vdd sg13_lv_pmos w=1u l=0.5u ; 0.5 um PMOS for low leakage
+XMRDP2 ready ramp ready_mid vdd sg13_lv_pmos w=1u l=0.5u ; same as XMRDP1
+XMRDN1 ready charge_b vss vss sg13_lv_nmos w=0.5u l=0.13u ; minimum NMOS
+XMRDN2 ready ramp vss vss sg13_lv_nmos w=0.5u l=0.13u ; minimum NMOS
+
+* TIES
+XMTP1 tie ready vdd vdd sg13_lv_pmos w=1u l=0.5u ; 50 fF of tie gates in a few ns
+XMTP2 tie pd_b vdd vdd sg13_lv_pmos w=1u l=0.5u ; same as XMTP1
+XMTN1 tie ready tie_mid vss sg13_lv_nmos w=1u l=0.13u ; stacked pair as strong as one 0.5 um NMOS
+XMTN2 tie_mid pd_b vss vss sg13_lv_nmos w=1u l=0.13u ; same as XMTN1
+XMTBP tie_b tie vdd vdd sg13_lv_pmos w=1u l=0.5u ; 50 fF of tie gates in a few ns
+XMTBN tie_b tie vss vss sg13_lv_nmos w=0.5u l=0.13u ; minimum NMOS
+
+* WIRE LOADS
+Cw_pd_b pd_b vss 5f
+Cw_ibias ibias vss 5f
+Cw_vrn vrn vss 5f
+Cw_charge charge vss 3f
+Cw_charge_b charge_b vss 2f
+Cw_ramp_b ramp_b vss 2f
+Cw_ramp ramp vss 2f
+Cw_ready ready vss 5f
+Cw_tie tie vss 5f
+Cw_tie_b tie_b vss 5f
 .ends zinda_bias
