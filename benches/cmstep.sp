@@ -17,7 +17,7 @@ xdut vdd 0 inp inn out pd ready zinda
 CL out 0 33p
 Rfb out inn 1k
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=500
 .control
 set numdgt=12
 set wr_singlescale
@@ -36,6 +36,8 @@ echo "ipair_step_ua = $&ipair_step_ua"
 linearize out
 let start = 5e-6
 let final_settle_us = op1.v(out)
+let error_end_mv = 1000*(v(out)[length(time)-1]-final_settle_us)
+echo "error_end_mv = $&error_end_mv"
 wrdata cmstep.txt v(out)
 print start final_settle_us > settle_ref.txt
 .endc

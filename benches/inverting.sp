@@ -17,7 +17,7 @@ Rf inn out 100k
 xdut vdd 0 inp inn out pd ready zinda
 CL out 0 33p
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=500
 .control
 save in out
 tran 10n 80u

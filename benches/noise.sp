@@ -16,8 +16,11 @@ xdut vdd 0 inp inn out pd ready zinda
 CL out 0 33p
 Rfb out inn 1k noisy=0
 
+.options method=gear itl1=500
 .control
 op
+let ready_v = v(ready)
+echo "ready_v = $&ready_v"
 let dg1 = 1000*(v(xdut.xin.g1)-v(xdut.ibias))
 let dg2 = 1000*(v(xdut.xin.g2)-v(xdut.ibias))
 echo "dg1_mv = $&dg1"

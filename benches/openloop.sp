@@ -10,17 +10,22 @@ Cready ready 0 10f
 
 * FOLLOWER LOOP
 * The loop is closed at DC through Lfb and broken above a few uHz, and the test signal enters
-* on inn, so the loop gain includes the path through o2 and ncm.
+* on inn, so the loop gain includes the path through o2 and ncm. Rfb keeps the operating point
+* solvable, since with the inductor alone one mismatch sample at fast_hot did not converge.
 Vcm cm 0 {vdd-0.3}
 Rs cm inp 1k
 xdut vdd 0 inp inn out pd ready zinda
 CL out 0 33p
-Lfb out inn 1G
+Lfb out fb 1G
+Rfb fb inn 1k
 Cfb inn acin 1
 Vac acin 0 dc 0 ac 1
 
+.options method=gear itl1=500
 .control
 op
+let ready_v = v(ready)
+echo "ready_v = $&ready_v"
 let dg1 = 1000*(v(xdut.xin.g1)-v(xdut.ibias))
 let dg2 = 1000*(v(xdut.xin.g2)-v(xdut.ibias))
 echo "dg1_mv = $&dg1"

@@ -28,7 +28,7 @@ Rf inn2 out2 100k
 xinvert vdd2 0 inp2 inn2 out2 pd2 ready2 zinda
 CL2 out2 0 33p
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=500
 .control
 save i(Vsup1) i(Vsup2) vdd1 out1 inn1 inp1 out2
 tran 50n 60u

@@ -15,7 +15,7 @@ xdut vdd 0 inp inn out pd ready zinda
 CL out 0 33p
 Rfb out inn 1k
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=500
 .control
 save sup out i(Vsup) xdut.xin.g1 xdut.xin.g2 xdut.ibias
 tran 20n 40u

@@ -19,7 +19,7 @@ xdut vdd 0 inp inn out pd ready zinda
 CL out 0 33p
 Rfb out inn 1k
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=500
 .control
 set numdgt=12
 set wr_singlescale

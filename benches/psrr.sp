@@ -16,8 +16,11 @@ xdut vdd 0 inp inn out pd ready zinda
 CL out 0 33p
 Rfb out inn 1k
 
+.options method=gear itl1=500
 .control
 op
+let ready_v = v(ready)
+echo "ready_v = $&ready_v"
 ac dec 10 1e-4 1e6
 let rejection = db(v(sup)/v(out))
 meas ac psrr_dc_db find rejection at=1e-3

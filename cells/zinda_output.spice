@@ -2,8 +2,8 @@
 
 * OUTPUT DEVICES
 XMPO out x2 vdd vdd sg13_lv_pmos w=150u l=1u ng=20    ; 15 x M6a, wide for gm/ID above 12 at fast_hot
-XMNO out gn sn vss sg13_lv_nmos w=60u l=1u ng=10      ; 60 vrn units, near 80 uA with its higher drain voltage
-XMFO sn pd_b vss vss sg13_lv_nmos w=60u l=0.13u ng=10 ; footer scaled like the replica's
+XMNO out gn sn vss sg13_lv_nmos w=75u l=1u ng=10      ; 75 vrn units, about 100 uA with its higher drain voltage
+XMFO sn pd_b vss vss sg13_lv_nmos w=75u l=0.13u ng=10 ; footer scaled like the replica's
 
 * CLASS-AB COUPLING
 XCAB gn x2 cap_cmim w=36u l=36u                       ; 2 pF against the gate of MNO
@@ -15,10 +15,10 @@ XMTn3 gn tie vrn vss sg13_lv_nmos w=4u l=2u         ; as the pair ties
 XMTp3 gn tie_b vrn vrn sg13_lv_pmos w=4u l=1u
 
 * COMPENSATION
-XCc1 o1 c1 cap_cmim w=48u l=48u                       ; 3.5 pF, unity gain at 3.5 to 7 MHz over the corners
+XCc1 o1 c1 cap_cmim w=45u l=45u                       ; 3 pF, unity gain at 3.6 to 6.5 MHz over the corners
 XRz1 c1 out vss rppd w=1u l=20u b=0                   ; 5 kOhm
 Cp_cc1 c1 vss 100f
-XCc2 x2 c2 cap_cmim w=45u l=45u                       ; 3 pF damps the output pole pair at fast_hot
+XCc2 x2 c2 cap_cmim w=50u l=50u                       ; 3.75 pF damps the output pole pair at fast_hot
 XRz2 c2 out vss rppd w=1u l=50u b=0                   ; 13 kOhm, larger values resonate with x2 at fast_hot
 Cp_cc2 c2 vss 50f
 
