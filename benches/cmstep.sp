@@ -23,6 +23,10 @@ set numdgt=12
 set wr_singlescale
 set wr_vecnames
 op
+let dg1 = 1000*(v(xdut.xin.g1)-v(xdut.ibias))
+let dg2 = 1000*(v(xdut.xin.g2)-v(xdut.ibias))
+echo "dg1_mv = $&dg1"
+echo "dg2_mv = $&dg2"
 let ipair_ua = 1e6*@n.xdut.xin.xm1.nsg13_lv_pmos[ids]
 echo "ipair_high_ua = $&ipair_ua"
 save out @n.xdut.xin.xm1.nsg13_lv_pmos[ids]

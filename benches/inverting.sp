@@ -19,6 +19,11 @@ CL out 0 33p
 
 .options method=gear reltol=1e-4 itl1=500
 .control
+op
+let dg1 = 1000*(v(xdut.xin.g1)-v(xdut.ibias))
+let dg2 = 1000*(v(xdut.xin.g2)-v(xdut.ibias))
+echo "dg1_mv = $&dg1"
+echo "dg2_mv = $&dg2"
 save in out
 tran 10n 80u
 linearize in out

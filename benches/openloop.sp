@@ -32,6 +32,8 @@ echo "dg1_mv = $&dg1"
 echo "dg2_mv = $&dg2"
 let co1 = 1e12*(@n.xdut.xs2.xm5a.nsg13_lv_nmos[cgg] + @n.xdut.xin.xm1.nsg13_lv_pmos[cdd] + @n.xdut.xin.xm3.nsg13_lv_nmos[cdd])
 echo "co1_pf = $&co1"
+let cc1 = 1e12*@c.xdut.xout.xcc1.c1[capacitance]
+echo "cc1_pf = $&cc1"
 ac dec 40 1e-4 1e9
 let loop = -v(out)/v(inn)
 let mag = db(loop)

@@ -30,6 +30,11 @@ CL2 out2 0 33p
 
 .options method=gear reltol=1e-4 itl1=500
 .control
+op
+let dg1 = 1000*(v(xfollow.xin.g1)-v(xfollow.ibias))
+let dg2 = 1000*(v(xfollow.xin.g2)-v(xfollow.ibias))
+echo "dg1_mv = $&dg1"
+echo "dg2_mv = $&dg2"
 save i(Vsup1) i(Vsup2) vdd1 out1 inn1 inp1 out2
 tran 50n 60u
 meas tran ifollow avg i(Vsup1) from=40u to=60u

@@ -19,6 +19,10 @@ Rfb out inn 1k
 .options method=gear itl1=500
 .control
 op
+let dg1 = 1000*(v(xdut.xin.g1)-v(xdut.ibias))
+let dg2 = 1000*(v(xdut.xin.g2)-v(xdut.ibias))
+echo "dg1_mv = $&dg1"
+echo "dg2_mv = $&dg2"
 let ready_v = v(ready)
 echo "ready_v = $&ready_v"
 ac dec 10 1e-4 1e6

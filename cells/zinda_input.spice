@@ -37,6 +37,7 @@ XR2 o2 ncm vss rhigh w=0.5u l=474u b=0
 * CR sits across R2 alone. M4 becomes a diode above the load's corner and M3 mirrors the inn current
 * into o1. A shunt across R1 too would feed ncm into o1 with the wrong sign above gm3/CR.
 XCR2 o2 ncm cap_cmim w=10u l=10u                      ; 150 fF, corner near 800 kHz
+Cp_cr2 ncm vss 10f
 
 * POWER-DOWN CLAMPS
 XMC1 o1 pd vss vss sg13_lv_nmos w=0.3u l=0.13u
