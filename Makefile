@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := inverting openloop noise offset wake powerup pd power psrr bias
 
-.PHONY: check test signoff typical sizing crossings clean
+.PHONY: check test signoff typical sizing plots clean
 
 check: test signoff
 
@@ -23,8 +23,9 @@ typical:
 sizing:
 	$(PYTHON) sizing/gmid.py --out build/sizing
 
-crossings:
-	$(PYTHON) scripts/crossings.py --out build/crossings
 
 clean:
 	rm -rf build
+
+plots:
+	$(PYTHON) -m zinda.plots --run build/signoff/zinda/spec --out doc

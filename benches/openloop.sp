@@ -10,8 +10,10 @@ Cready ready 0 10f
 
 * FOLLOWER LOOP
 * The loop is closed at DC through Lfb and broken above a few uHz, and the test signal enters
-* on inn, so the loop gain includes the path through o2 and ncm. Rfb keeps the operating point
-* solvable, since with the inductor alone one mismatch sample at fast_hot did not converge.
+* on inn, so the loop gain includes the path through o2 and ncm. The phase margin is the worse
+* of the first and the last unity-gain crossing, so a resonance that rises back above 0 dB is
+* seen. Rfb keeps the operating point solvable, since with the inductor alone one mismatch
+* sample at fast_hot did not converge.
 Vcm cm 0 {vdd-0.3}
 Rs cm inp 1k
 xdut vdd 0 inp inn out pd ready zinda
@@ -23,6 +25,8 @@ Vac acin 0 dc 0 ac 1
 
 .options method=gear itl1=500
 .control
+set wr_singlescale
+set wr_vecnames
 op
 let ready_v = v(ready)
 echo "ready_v = $&ready_v"
@@ -40,11 +44,17 @@ let mag = db(loop)
 let phase = 180/pi*cph(loop)
 meas ac dc_gain_db find mag at=1e-3
 meas ac ugbw_hz when mag=0
-meas ac phase_u find phase when mag=0
+meas ac phase_first find phase when mag=0
+meas ac phase_last find phase when mag=0 cross=LAST
+meas ac f180_hz when phase=-180
+meas ac mag_180 find mag at=f180_hz
 let ugbw_mhz = ugbw_hz/1e6
-let pm_deg = 180 + phase_u
+let pm_deg = 180 + min(phase_first, phase_last)
+let gm_db = -mag_180
 echo "dc_gain_db = $&dc_gain_db"
 echo "ugbw_mhz = $&ugbw_mhz"
 echo "pm_deg = $&pm_deg"
+echo "gm_db = $&gm_db"
+wrdata openloop.txt mag phase
 .endc
 .end

@@ -1,7 +1,7 @@
 .subckt zinda_output vdd vss o1 x2 out vrn pd pd_b tie tie_b
 
 * OUTPUT DEVICES
-XMPO out x2 vdd vdd sg13_lv_pmos w=150u l=1u ng=20    ; 15 x M6a, wide for gm/ID above 12 at fast_hot
+XMPO out x2 vdd vdd sg13_lv_pmos w=150u l=0.5u ng=20  ; 15 x M6a, short and wide for gm/ID with little gate on x2
 XMNO out gn sn vss sg13_lv_nmos w=75u l=1u ng=10      ; 75 vrn units, about 100 uA with its higher drain voltage
 XMFO sn pd_b vss vss sg13_lv_nmos w=75u l=0.13u ng=10 ; footer scaled like the replica's
 
@@ -15,11 +15,11 @@ XMTn3 gn tie vrn vss sg13_lv_nmos w=4u l=2u         ; as the pair ties
 XMTp3 gn tie_b vrn vrn sg13_lv_pmos w=4u l=1u
 
 * COMPENSATION
-XCc1 o1 c1 cap_cmim w=45u l=45u                       ; 3 pF, unity gain at 3.6 to 6.5 MHz over the corners
+XCc1 o1 c1 cap_cmim w=48u l=48u                       ; 3.5 pF, unity gain at 3.9 to 6.3 MHz over the corners
 XRz1 c1 out vss rppd w=1u l=20u b=0                   ; 5 kOhm
 Cp_cc1 c1 vss 100f
-XCc2 x2 c2 cap_cmim w=50u l=50u                       ; 3.75 pF damps the output pole pair at fast_hot
-XRz2 c2 out vss rppd w=1u l=50u b=0                   ; 13 kOhm, larger values resonate with x2 at fast_hot
+XCc2 x2 c2 cap_cmim w=40u l=40u                       ; 2.4 pF for the inner Miller loop
+XRz2 c2 out vss rppd w=1u l=25u b=0                   ; 6.5 kOhm, a larger zero flattens the loop gain up to the output poles
 Cp_cc2 c2 vss 50f
 
 * WIRE LOADS

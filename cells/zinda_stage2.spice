@@ -13,8 +13,8 @@ XMF5a s5a pd_b vss vss sg13_lv_nmos w=8u l=0.13u
 XMF5b s5b pd_b vss vss sg13_lv_nmos w=8u l=0.13u
 
 * MIRROR LOAD
-XM6a d5 d5 vdd vdd sg13_lv_pmos w=10u l=1u ng=2       ; sets x2 for MPO at 1:7.5
-XM6b x2 d5 vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+XM6a d5 d5 vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2     ; sets x2 for MPO at 1:15
+XM6b x2 d5 vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
 
 * POWER-DOWN PULL-UPS
 XMP5 d5 pd_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u

@@ -1,0 +1,64 @@
+"""Draw the loop gain and the wake-up record of a signoff run into small PNG files."""
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+from zinda.waveform import WaveformError, read_print, read_wrdata
+
+
+def plot_loop(run, out):
+    frequency, data = read_wrdata(run / "openloop" / "tt" / "openloop.txt", ["mag", "phase"])
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
+    upper.semilogx(frequency, data["mag"])
+    upper.axhline(0, color="grey", linewidth=0.5)
+    upper.set_ylabel("loop gain (dB)")
+    lower.semilogx(frequency, data["phase"])
+    lower.axhline(-180, color="grey", linewidth=0.5)
+    lower.set_ylabel("phase (deg)")
+    lower.set_xlabel("frequency (Hz)")
+    upper.set_title("Follower loop gain, tt, schematic")
+    figure.tight_layout()
+    figure.savefig(out / "openloop_tt.png")
+    plt.close(figure)
+
+
+def plot_wake(run, out):
+    folder = run / "wake" / "tt"
+    time, data = read_wrdata(folder / "wake.txt", ["v(out)"])
+    reference = read_print(folder / "settle_ref.txt", ["start", "final_settle_us"])
+    figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
+    axis.plot(time * 1e6, data["v(out)"])
+    final = reference["final_settle_us"]
+    for level in (0.99 * final, 1.01 * final):
+        axis.axhline(level, color="grey", linewidth=0.5)
+    axis.axvline(reference["start"] * 1e6, color="grey", linestyle=":", linewidth=0.8)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("out (V)")
+    axis.set_title("Wake-up as a follower at VDD-0.3 V, tt, schematic")
+    figure.tight_layout()
+    figure.savefig(out / "wake_tt.png")
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", type=Path, default=Path("build/signoff/zinda/spec"))
+    parser.add_argument("--out", type=Path, default=Path("doc"))
+    args = parser.parse_args(argv)
+
+    try:
+        plot_loop(args.run, args.out)
+        plot_wake(args.run, args.out)
+    except WaveformError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
