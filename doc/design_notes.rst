@@ -45,11 +45,20 @@ Output pole pair at fast_hot
 ----------------------------
 
 With the real reference in place, fast_hot showed a sharp resonance near 12 MHz and a phase
-margin of -41 degrees, while tt and slow_cold had 68 and 73 degrees. The nulling resistor Rz2 of
-18 kOhm resonated with the capacitance of x2 through the output stage, and the reference's
-1.4 uA at fast_hot raised every gm. We widened MPO to 150 um (gm/ID above 12 at fast_hot), set
-Cc2 to 3 pF and Rz2 to 13 kOhm, and Cc1 to 3.5 pF. The openloop bench now gives 58 degrees at
-fast_hot and 68 to 70 degrees at the other corners.
+margin of -41 degrees, while tt and slow_cold had 68 and 73 degrees. The reference gives 1.4 uA
+at fast_hot, the bcs corner lowers every MIM by 10%, and the unity-gain frequency spreads 1.8
+times between slow_cold and fast_hot, while the 33 pF load stays fixed. A first repair (MPO
+twice as wide, Cc2 of 3 pF, MNO at 75 units) passed the nominal corners, yet 3 of 20 mismatch
+samples at fast_hot still fell to -35 degrees.
+
+The open-loop bench then measured the phase margin at the first unity-gain crossing only. A
+10 mV step at fast_hot rang at 12.5 MHz with 84% overshoot, and the loop gain showed a peak that
+came back to 0 dB near 13 MHz. The cause was the nulling resistor Rz2 of 13 to 18 kOhm. Its zero
+near 4 MHz kept the loop gain flat up to the output pole pair. The bench now takes the worse of
+the first and the last crossing and prints the gain margin. We shortened MPO and the stage-2
+mirror to 0.5 um (less gate on x2, higher gm/ID), cut Rz2 to 6.5 kOhm and set Cc1 to 3.5 pF and
+Cc2 to 2.4 pF. The gain margin is now 6.0 dB at fast_hot and the same step overshoots by 49%
+once, without ringing.
 
 Ties too weak to restore the gates
 ----------------------------------
@@ -97,3 +106,13 @@ diode, mirrored against a fraction of Iref) now holds ``ready`` low while the su
 A first version that subtracted current from the timer capacitor made ``ready`` 13 to 20 us late
 after a 1 us ramp, and a version in which ``tie`` switched the sense mirror oscillated at 15 MHz.
 The sense is now a latched comparator that gates ``ready`` while the timer runs alongside.
+
+Operating point by transient fallback
+-------------------------------------
+
+One mismatch sample of the offset bench at slow_cold failed the plain operating point, and
+ngspice's transient fallback returned -7.6 mV where the converged point gives -2.0 mV. The
+fallback leaves the floating gates and the detector latch where the ramp left them. The
+operating-point benches now use ``method=gear``, with which every sample converges directly, and
+each prints ``ready`` at its operating point. The open-loop bench also failed to converge for one
+sample with the feedback inductor alone, so a 1 kOhm resistor now sits in series with it.

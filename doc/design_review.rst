@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed against the specification by working concrete cases through it, before the
+first cut was built. The table keeps each finding with the fix that the cells now carry and the
+bench that covers it. The figures are from the schematic, from one ``signoff run
+signoff/zinda.toml`` and, for the operating points, from ``signoff sim signoff/zinda.toml oppoint
+--schematic`` at each corner.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and figure
+   * - o2 bypasses the Miller node
+     - With the resistor-split load, the inn signal reached out through o2 and M5b around Cc1, and
+       the ncm and o2 poles near 1.3 and 1.7 MHz resonated near 7 MHz.
+     - critical
+     - Stage 2 is driven from o1. CR sits across R2 alone, because a shunt across R1 feeds ncm into
+       o1 with the wrong sign above gm3/CR. M5b takes ncm through a 1 MOhm, 1 pF low-pass.
+     - openloop, driven on inn: phase margin 55.8 to 64.5 deg and gain margin 6.0 to 9.1 dB over
+       the corners. wake at tt settles in 8.96 us (``doc/wake_tt.png``).
+   * - Offset through the bulk larger than budgeted
+     - gm/gmb of 6 to 7 with 50 um² pairs and 100 um² loads gave 4.0 to 4.7 mV sigma.
+     - critical
+     - Pair of 120 um² per device, R1 and R2 of 1.4 MOhm. The kit gives gm/gmb of 3.9 to 4.7, not
+       6.5, so 32 um² loads in strong inversion meet the row without the 300 um² of the plan.
+     - offset, 30 samples: 2.58, 2.83 and 2.21 mV at tt, slow_cold and fast_hot. oppoint: gm1,
+       gmb1 and gm3 of 113, 26 and 73 uS (tt), 97, 21 and 66 uS (slow_cold), 133, 34 and 79 uS
+       (fast_hot).
+   * - MNO on o1 swamps Cc1
+     - MNO as a copy of M3 would put 2 to 6 pF on o1 against Cc1 of 2.5 pF.
+     - major
+     - MNO is driven from x2 through CAB (2 pF), with its DC from the ``vrn`` replica through a
+       biased gate resistor, tied at wake-up like the pair's gates.
+     - openloop: 0.38 to 0.45 pF on o1 beside Cc1 of 3.1 to 3.8 pF. Phase margin of 20 samples at
+       least 54.2 deg (fast_hot).
+   * - Long-channel NMOS leak in power-down
+     - At fast_hot, unfootered long NMOS branches leaked 0.2 to 1.4 uA, and a follower's floating
+       output forward-biased M2's well.
+     - major
+     - Short-channel footers under M3, M4, M5a, M5b, MNO, the ``ibias`` sink and the replicas. The
+       pd bench is a follower and, as a second case, the gain -1 connection.
+     - pd at fast_hot: 0.226 uA as a follower and 0.152 uA at gain -1. The follower's output floats
+       at 0.54 V, so M2's source-well junction still sits 0.41 V forward; its current is inside
+       the 0.226 uA.
+   * - Minimum-length ties cannot bring the gates down
+     - At slow_cold a minimum-length tie stops conducting 0.1 to 0.15 V above ``vqfg``.
+     - critical
+     - Transmission gates of 4 um width with a 2 um NMOS channel. A 1 um width was not enough
+       (see the design notes).
+     - wake and powerup print v(g1) - v(g2) at the rising edge of ``ready``: at most 0.16 mV in
+       magnitude at every corner and ramp. v(g1) - v(vqfg) is under 1 mV at tt and slow_cold and
+       1.2 to 3.6 mV at fast_hot, which is common to both gates.
+   * - Reference current formula
+     - Iref = Ut ln(K)/RS gives 0.77 uA with 70 kOhm.
+     - minor
+     - RS is 62 kOhm of rppd, not 54 kOhm, because the drain-voltage dependence of the K device in
+       weak inversion raised the current. Both core devices are self-cascoded.
+     - powerup: Iref of 1.01 uA (tt), 0.75 uA (slow_cold) and 1.38 uA (fast_hot).
+   * - Detector capacitor
+     - A 1:1 mirror needs 12.5 pF for a 5 us trip.
+     - minor
+     - 1:4 mirror. The capacitor is 5.4 pF so that ``ready`` comes after the tied follower has
+       settled (see the design notes).
+     - wake: ``ready`` after 8.9 us (tt), 12.6 us (slow_cold) and 7.2 us (fast_hot).
+   * - Gate tunnelling through the gate resistors
+     - Not reached in the review. The first operating point put the gates 77 mV above ``vqfg``.
+     - critical
+     - Gate resistors are biased channels near 30 MOhm, fed from a replica diode on ``vqfg``.
+     - Every bench that sets an operating point prints the gates against ``vqfg``: 0.28 to 0.32 mV.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 12 30 30
+
+   * - Case
+     - Failing case
+     - Status
+     - Fix
+     - Covering run and figure
+   * - 1. Common-mode step starves the pair
+     - A follower stepped from VDD-0.3 V to VDD-0.1 V lifts the gates with the input, and the pair
+       current collapses until the gate resistors recover.
+     - open, listed
+     - None yet. The loop that holds the pair current against common mode is later work.
+     - cmstep (own row ``cm_step``): the pair falls from 5.6 to 0.10 uA at tt, and the output is
+       still 41 mV (tt), 33 mV (slow_cold) and 29 mV (fast_hot) off 55 us after the step.
+   * - 2. Load area puts the ncm pole below the unity-gain frequency
+     - Loads of 300 um² put 5 pF on ncm, a pole near 1.4 MHz.
+     - already handled
+     - The kit's gm/gmb of 3.9 to 4.7 lets 32 um² loads meet the offset row. A degenerated load
+       was tried and gave 1.7 mV sigma, but cut the phase margin to 15 to 27 deg, so it was not
+       kept.
+     - offset: 2.83 mV sigma at slow_cold. openloop: unity-gain bandwidth of 20 samples at least
+       3.34 MHz at slow_cold.
+   * - 3. Settling to a final value can hide a frozen error
+     - On a slow ramp the detector tripped before the amplifier could work, and the gates stored
+       the error.
+     - fixed
+     - Final is the settled follower's operating point in wake and powerup. The detector charges
+       only once a supply-headroom replica conducts, and a ramp sense holds ``ready`` low until
+       the supply stops rising.
+     - powerup, 100 us ramp: ``ready`` 6.5 us (tt), 7.7 us (slow_cold) and 5.2 us (fast_hot)
+       after the ramp's end. Settling at most 10.7 us over both ramps.
+   * - 4. Power-down bench hides MPO's leakage
+     - The follower lets out float to VDD, so MPO has no drain-source voltage.
+     - fixed
+     - The pd bench also powers down the gain -1 connection with its source and inp at VDD-0.3 V,
+       and reports the larger current.
+     - pd at fast_hot: 0.152 uA at gain -1, 0.226 uA as a follower, so the row takes 0.226 uA.
