@@ -16,7 +16,7 @@ Cp_cin2 inn vss 150f
 * of about 30 MOhm rather than off devices. Their wells sit on vqfg, which keeps the junctions beside
 * the floating gates at zero bias.
 XMPSr psg psg ibias ibias sg13_lv_pmos w=10u l=1u     ; replica diode of the gate resistors
-XMNps psg ncm vss vss sg13_lv_nmos w=0.15u l=20u      ; about 20 nA from the load's gate line
+XMNps psg ncm vss vss sg13_lv_nmos w=0.15u l=20u      ; about 30 nA from the load's gate line
 XMPS1 g1 psg ibias ibias sg13_lv_pmos w=1.2u l=4u     ; 1:33 of the replica, near 30 MOhm, large for matching
 XMPS2 g2 psg ibias ibias sg13_lv_pmos w=1.2u l=4u
 

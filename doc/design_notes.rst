@@ -49,7 +49,9 @@ margin of -41 degrees, while tt and slow_cold had 68 and 73 degrees. The referen
 at fast_hot, the bcs corner lowers every MIM by 10%, and the unity-gain frequency spreads 1.8
 times between slow_cold and fast_hot, while the 33 pF load stays fixed. A first repair (MPO
 twice as wide, Cc2 of 3 pF, MNO at 75 units) passed the nominal corners, yet 3 of 20 mismatch
-samples at fast_hot still fell to -35 degrees.
+samples at fast_hot still fell to -35 degrees. Redrawing MNO with 5 um fingers instead of 7.5 um
+moved its current enough to lose the margin in one more sample, because the lv NMOS current per
+um depends on finger width, so MNO keeps its 7.5 um fingers.
 
 The open-loop bench then measured the phase margin at the first unity-gain crossing only. A
 10 mV step at fast_hot rang at 12.5 MHz with 84% overshoot, and the loop gain showed a peak that

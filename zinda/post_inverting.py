@@ -1,18 +1,11 @@
 """Inverting bench figures from $SIGNOFF_DIR/inverting.txt, written by `wrdata inverting.txt v(in) v(out)` with wr_singlescale and wr_vecnames set."""
 
 import argparse
-import math
 import sys
 
 from zinda.measure import gain_error_pct, thd_pct
+from zinda.post import positive, report
 from zinda.waveform import read_wrdata, signoff_path
-
-
-def positive(text):
-    value = float(text)
-    if not value > 0:
-        raise argparse.ArgumentTypeError(f"must be positive, got {text}")
-    return value
 
 
 def whole(text):
@@ -39,18 +32,7 @@ def main(argv=None):
     parser.add_argument("--periods", type=whole, required=True, help="whole periods at the end of the record")
     args = parser.parse_args(argv)
 
-    try:
-        figures = measure(args.file, args.frequency, args.periods)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise ValueError(f"{name} is {value}")
-    except ValueError as error:
-        print(f"post_inverting: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("post_inverting", lambda: measure(args.file, args.frequency, args.periods))
 
 
 if __name__ == "__main__":

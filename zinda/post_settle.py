@@ -1,18 +1,11 @@
 """Settle times from a wrdata file in $SIGNOFF_DIR with wr_singlescale and wr_vecnames set, holding time then each --trace in order."""
 
 import argparse
-import math
 import sys
 
 from zinda.measure import settle_time
+from zinda.post import positive, report
 from zinda.waveform import read_print, read_wrdata, signoff_path
-
-
-def positive(text):
-    value = float(text)
-    if not value > 0:
-        raise argparse.ArgumentTypeError(f"must be positive, got {text}")
-    return value
 
 
 def measure(file, traces, names, finals, start, band, hold):
@@ -53,24 +46,16 @@ def main(argv=None):
         if args.final is None or len(args.final) != len(traces):
             parser.error(f"one --final per trace is required without --ref ({len(traces)} traces)")
 
-    try:
+    def compute():
         if args.ref is None:
             start, finals = args.start, args.final
         else:
             keys = ["start"] + [f"final_{name}" for name in names]
             reference = read_print(signoff_path(args.ref), keys)
             start, finals = reference["start"], [reference[key] for key in keys[1:]]
-        figures = measure(args.file, traces, names, finals, start, args.band, args.hold)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise ValueError(f"{name} is {value}")
-    except ValueError as error:
-        print(f"post_settle: {error}", file=sys.stderr)
-        return 1
+        return measure(args.file, traces, names, finals, start, args.band, args.hold)
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("post_settle", compute)
 
 
 if __name__ == "__main__":

@@ -20,8 +20,7 @@ bias-ready detector that defines the wake-up.
 
 The five blocks are hand-written ngspice subcircuits in `cells/`, and `cells/zinda.spice` only
 wires them. Every device is an sg13_lv transistor, an rppd or rhigh resistor or a cap_cmim
-capacitor. Design notes and the review of the plan are in `doc/`, and the datasheet is
-`doc/datasheet.rst`.
+capacitor. The datasheet, the design notes and the design review are in `doc/`.
 
 | Pin | Direction | Function |
 |---|---|---|
