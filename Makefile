@@ -4,21 +4,29 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := inverting openloop noise offset wake powerup pd power psrr bias
 DRAWN := zinda_ref zinda_input
 
-.PHONY: check test signoff layout drc-magic rules crossings typical sizing plots clean
+PACKAGES := build/python-packages.stamp
+
+.PHONY: check test signoff layout drc-magic rules crossings typical model datasheet sizing plots clean
 
 check: test layout drc-magic rules signoff
 
-test:
+# The Python packages are installed once for each change of requirements.txt.
+$(PACKAGES): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(PACKAGES)
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || exit 1; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q -E '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
-layout:
+layout: $(PACKAGES)
 	$(PYTHON) layout/core.py
 
 drc-magic: layout
@@ -35,12 +43,16 @@ crossings: layout
 typical: layout
 	@for bench in $(BENCHES); do signoff sim signoff/zinda.toml $$bench --corner tt || exit 1; done
 
-sizing:
+model: layout
+	signoff sim signoff/zinda.toml model --corner tt
+	$(PYTHON) -m zinda.model_plots --run build/signoff/zinda.sim.model/spec/model/tt --out doc
+
+sizing: $(PACKAGES)
 	$(PYTHON) sizing/gmid.py --out build/sizing
 
 
 clean:
 	rm -rf build
 
-plots:
+plots: $(PACKAGES)
 	$(PYTHON) -m zinda.plots --run build/signoff/zinda/spec --out doc

@@ -76,9 +76,15 @@ falls the output dips by up to 0.71 V for about 2.5 us before it settles; the da
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45 and
 the IHP SG13G2 kit under `$PDK_ROOT`, and Magic for the DRC of our own. Python 3 with numpy, scipy,
-matplotlib, pytest and gdstk runs the layout script and the measurement scripts (`pip install -r
-requirements.txt`). The layout script draws each device through the kit's KLayout Python
+matplotlib, pytest and gdstk runs the layout script, the model and the measurement scripts. Every
+make target that needs them installs them first from `requirements.txt`, so the two commands below
+need no other set-up. The layout script draws each device through the kit's KLayout Python
 (`$PYTHON_EXE`), one PCell at a time (`layout/pcells.py`).
+
+ZINDA holds no logic beyond the transistor-level sequencer of its bias block, because the kit's
+standard cells have Liberty views only from 1.08 V up, well above the buffer's supply. There is
+therefore no OpenROAD flow and no Icarus reset test in this project, although both tools are
+installed.
 
 Run the buffer at the typical corner and print its figures:
 
