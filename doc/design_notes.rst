@@ -237,6 +237,68 @@ The drawn core
   sigma at slow_cold is 3.86 mV over the same 30 seeds. The rise of the offset sigma from 2.83 mV on
   the first landing was not traced to one device.
 
+The Python model
+----------------
+
+The model (``zinda/model.py``) is fitted at each corner by the command bench ``model``
+(``zinda/model_bench.py``), from six ngspice runs of the blocks with zinda_ref and zinda_input
+extracted: the follower's operating point and noise, the open-loop response in the inverting
+connection, the input stage with its bias and stage 2 as load, the output stage with its bias,
+30 mismatch samples of the follower's offset, and the transistors' inverting record for the THD
+beside the model's. Building it met these failures.
+
+- The first open-loop response was out over v(inp) - v(inn) in the follower. Its phase turned to
+  +67 deg at 10 kHz, because the follower moves both inputs and the pair's common-mode gain
+  enters the ratio. The response is now taken in the inverting connection, where the input common
+  mode stays put. Its unity-gain frequency and phase margin lie within 1% and 2.1 deg of the loop
+  bench's.
+- A white-plus-1/f fit to the input stage's noise ran its corner to 1e23 Hz. Below some 100 kHz
+  the noise is the floating gates' resistors, low-passed by Cin, and falls as 1/f in density. The
+  noise model now carries that term beside white and 1/f noise.
+- The first output stage was a voltage curve of out against x2 into 100 kOhm, placed after the
+  whole open-loop gain. The model gave 1.35% THD at tt against 0.040% on the transistors, because
+  at 100 kHz the output stage sits inside the inner Miller loop as well, and a DC sweep into a
+  resistor mixes the output devices' conductance into the drive. The output stage is now the
+  current into a held out against x2 and out (a surface of seventh order over 15 mV and 250 mV),
+  and its excess over the linear stage is fed back through the responses of x2 and out to a
+  current into out. A second AC run finds those, and a harmonic balance solves the loop. In the
+  same sweep the gate of MNO follows x2 by CAB's in-phase share at 100 kHz, since at DC its
+  resistor would hold it and make the stage class A.
+- At fast_hot the harmonic balance did not settle. The output sweep reached within 0.01 V of the
+  rail, the fifth-order surface missed by 2.4 uA inside the swing, and the clipped surface pushed x2
+  further out each round. The sweep now stops 50 mV short of the rail, and outside its box the
+  excess keeps its value on the edge.
+- At slow_cold the input-stage deck found its operating point with ``ready`` low, since the bias
+  latch has two states. Each block deck now starts from the follower's values of the bias and block
+  nodes. A missed first Newton run also renumbers ngspice's noise plots, so the decks take the plot
+  before the integrated noise instead of ``noise1``.
+- The rational fit put a pole in the right half-plane at some orders. Each response now takes the
+  least order, up to eight poles with one zero fewer, whose fit holds it within 0.5% rms, and an
+  order whose fit is unstable is passed over.
+
+With these the model meets its agreement row at every corner (``signoff sim signoff/zinda.toml
+model --corner CORNER``, core extracted). Its offset sigma comes from the same 30 seeds as the
+offset bench and matches it.
+
+==========  =========  ===========  ===========  =========  ===========  ===========
+Corner      noise err  model noise  transistors  THD model  THD          offset sigma
+                       at 1 MHz     at 1 MHz                transistors  (30 seeds)
+==========  =========  ===========  ===========  =========  ===========  ===========
+(unit)      %          nV/rtHz      nV/rtHz      %          %            mV
+tt          5.2        19.3         20.4         0.0097     0.040        3.49
+slow_cold   6.2        19.3         20.5         0.015      0.083        3.86
+fast_hot    4.4        19.5         20.4         0.011      0.023        2.98
+==========  =========  ===========  ===========  =========  ===========  ===========
+
+At tt the model's third to sixth harmonics lie within 16% of the transistors', and its second
+harmonic is 4.6 times low. The static curves carry no charge, so a nonlinear capacitance (the output
+devices' junctions, for one) is a candidate; it was not traced. The model's open-loop figures
+agree with the data that they were fitted to within 0.1 dB, 1.4% and 0.7 deg.
+
+On the copy that carries the planted fault of M5b at 0.4 um, the same bench at tt fitted a DC gain
+of 55.8 dB (66.0 dB on the design), a systematic offset of 19.2 mV (0.28 mV) and a THD of 0.022%
+(0.0097%), and the noise error rose to 8.6%.
+
 Crossings
 ---------
 

@@ -157,8 +157,8 @@ Repairs from the review of the first landing
      - None. The pair-current loop that fixes ``cm_step`` is to fix this too.
      - ``make crossings``: powerup at 300 us and 1 ms ramps (design notes, crossings).
 
-The drawn core
---------------
+The drawn core, the model and the planted faults
+------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,14 @@ The drawn core
    * - Planted circuit fault: Cc1 returned to x2
      - the phase margin row fails
      - fault in ``signoff/zinda.toml``
+   * - Planted circuit fault: M5b at 0.4 um instead of 4 um
+     - the dc_gain row fails, and the model fitted from the faulted blocks drops its DC gain with it
+     - fault in ``signoff/zinda.toml``; the model bench on the faulted copy (design notes, the
+       Python model)
+   * - The model's noise against the transistors' .noise at 1 MHz
+     - 5.2% (tt), 6.2% (slow_cold), 4.4% (fast_hot), against at most 15%
+     - ``signoff sim signoff/zinda.toml model --corner CORNER``
+   * - THD on the model, inverting at -1, 400 mVpp at 100 kHz (stretch)
+     - 0.0097% (tt), 0.015% (slow_cold), 0.011% (fast_hot); the transistors give 0.040%, 0.083% and
+       0.023% in the same run
+     - ``signoff sim signoff/zinda.toml model --corner CORNER``

@@ -100,6 +100,8 @@ def figures(data, buffer):
     predicted = float(buffer.noise.density(NOISE_FREQUENCY))
 
     time, vin, vout = data["inverting"]
+    pairs = buffer.transfer.complex_pairs()
+    pair = {"model_pair_mhz": 1e-6 * pairs[0][0], "model_pair_q": pairs[0][1]} if pairs else {}
     return {
         "noise_err_pct": 100 * abs(predicted - transistors) / transistors,
         "model_vn_1mhz_nv": 1e9 * predicted,
@@ -114,6 +116,7 @@ def figures(data, buffer):
         "ugbw_mhz": 1e-6 * ugbw,
         "model_pm_deg": model_phase_margin,
         "pm_deg": phase_margin,
+        **pair,
         "vos_mv": 1e3 * buffer.offset,
         "vos_sigma_mv": 1e3 * buffer.offset_sigma,
     }

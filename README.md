@@ -19,7 +19,9 @@ bias-ready detector that defines the wake-up.
 ```
 
 The five blocks are hand-written ngspice subcircuits in `cells/`, and `cells/zinda.spice` only
-wires them. Every device is an sg13_lv transistor, an rppd or rhigh resistor or a cap_cmim
+wires them. A Python model (`zinda/model.py`) holds the open-loop transfer function, offset,
+noise and the static nonlinearities of the pair and the output stage, and the `model` bench fits
+it at each corner from simulations of the blocks. Every device is an sg13_lv transistor, an rppd or rhigh resistor or a cap_cmim
 capacitor. The input stage and the reference are drawn by one gdstk script, `layout/core.py`, from
 the kit's PCells, and every bench simulates their extraction. The datasheet, the design notes and
 the design review are in `doc/`.
@@ -36,8 +38,9 @@ the design review are in `doc/`.
 ## Results
 
 Every figure below is from the transistors with `zinda_input` and `zinda_ref` extracted from their
-layout and the other three blocks from their schematics (source "extracted core"). Each comes from
-`signoff sim signoff/zinda.toml BENCH --corner CORNER`, one bench and corner at a time, at tt
+layout and the other three blocks from their schematics (source "extracted core"), except the two
+rows of the Python model, which is fitted at each corner from simulations of the same blocks. Each
+comes from `signoff sim signoff/zinda.toml BENCH --corner CORNER`, one bench and corner at a time, at tt
 (0.8 V, 27 C), slow_cold (ss, 0.75 V, -20 C, passives wcs) and fast_hot (ff, 0.95 V, 85 C,
 passives bcs). Mismatch rows use signoff's fixed seeds. The worst corner is given.
 
@@ -59,17 +62,16 @@ passives bcs). Mismatch rows use signoff's fixed seeds. The worst corner is give
 | DC PSRR+ (stretch) | at least 30 dB | 63 dB | slow_cold | extracted core | psrr |
 | Gain margin (own row) | at least 10 dB | 7.7 dB, 7.2 dB worst sample | fast_hot | extracted core | openloop |
 | Overshoot of a 10 mV follower step (own row) | at most 25% | 49% | fast_hot | extracted core | step |
-| Model noise against .noise | at most 15% | not built | | model | model |
-| THD on the model (stretch) | at most 0.3% | not built | | model | model |
+| Model noise at 1 MHz against .noise | at most 15% | 6.2% | slow_cold | model against extracted core | model |
+| THD on the model, inverting at -1, 400 mVpp at 100 kHz (stretch) | at most 0.3% | 0.015% | slow_cold | model | model |
 
 The drawn cells pass the kit's KLayout DRC, netgen LVS and their locked rows in their own
 configurations (`signoff/zinda_ref.toml`, `signoff/zinda_input.toml`), Magic's DRC (`make
 drc-magic`) and our own measurement of LU.b and the wide-metal spacings (`make rules`).
 
 Not met, and listed in `signoff/pending` with their figures: the own rows for the gain margin and
-the step overshoot (three recorded attempts, see the design notes), the own row `cm_step` (the
-floating gates hold a common-mode step and the pair current collapses for milliseconds), the
-Python model with its row and the circuit fault that must move a figure of the model. After pd
+the step overshoot (three recorded attempts, see the design notes) and the own row `cm_step` (the
+floating gates hold a common-mode step and the pair current collapses for milliseconds). After pd
 falls the output dips by up to 0.71 V for about 2.5 us before it settles; the datasheet states it.
 
 ## Use
@@ -105,6 +107,9 @@ Only a last line of `SIGNOFF PASS` is signed off. Until every row is met, `signo
 `make crossings` runs the bias, loop and step benches at the crossings of the specification's
 ranges (`crossings/crossings.toml`) and the power-up bench on 300 us and 1 ms ramps, outside CI.
 The results are in the design notes.
+
+`make model` runs the model bench at tt and redraws its Bode, noise and THD plots
+(`doc/model_*_tt.png`).
 
 `make sizing` redraws the gm/ID curves (`doc/gmid.png`) from `sizing/`, `make plots` redraws
 `doc/openloop_tt.png` and `doc/wake_tt.png` from the tt runs of the last `signoff run`, and
