@@ -43,6 +43,21 @@ crossings: layout
 typical: layout
 	@for bench in $(BENCHES); do signoff sim signoff/zinda.toml $$bench --corner tt || exit 1; done
 
+# The datasheet's figures beyond the specification's rows run outside CI (datasheet/results.md).
+# A 200 mV step that does not settle ends its run with an error, so each run's status is not kept.
+datasheet: layout
+	@mkdir -p build/datasheet
+	@for corner in tt slow_cold fast_hot; do \
+	  for bench in swing input_bias psrr; do \
+	    signoff sim -j 2 --out build/datasheet/$${bench}_$${corner} datasheet/datasheet.toml $$bench --corner $$corner | tee build/datasheet/$${bench}_$${corner}.log; \
+	  done; \
+	  signoff sim -j 2 --out build/datasheet/slew_$${corner} datasheet/datasheet.toml slew --corner $$corner --at step=200m,-200m | tee build/datasheet/slew_$${corner}.log; \
+	  signoff sim -j 2 --out build/datasheet/settle_$${corner} datasheet/datasheet.toml settle --corner $$corner --at step=10m,-10m,200m,-200m | tee build/datasheet/settle_$${corner}.log; \
+	done
+	signoff sim -j 2 --out build/datasheet/cmrange_tt datasheet/datasheet.toml cmrange --corner tt --at vcm=0.05,0.075,0.1,0.125,0.15,0.2,0.3,0.4,0.5,0.55,0.6,0.625,0.65,0.675,0.7,0.725,0.75 | tee build/datasheet/cmrange_tt.log
+	signoff sim -j 2 --out build/datasheet/cmrange_slow_cold datasheet/datasheet.toml cmrange --corner slow_cold --at vcm=0.05,0.075,0.1,0.125,0.15,0.2,0.25,0.35,0.45,0.5,0.55,0.575,0.6,0.625,0.65,0.675,0.7 | tee build/datasheet/cmrange_slow_cold.log
+	signoff sim -j 2 --out build/datasheet/cmrange_fast_hot datasheet/datasheet.toml cmrange --corner fast_hot --at vcm=0.15,0.2,0.25,0.3,0.35,0.4,0.5,0.6,0.65,0.7,0.75,0.775,0.8,0.825,0.85,0.875,0.9 | tee build/datasheet/cmrange_fast_hot.log
+
 model: layout
 	signoff sim signoff/zinda.toml model --corner tt
 	$(PYTHON) -m zinda.model_plots --run build/signoff/zinda.sim.model/spec/model/tt --out doc

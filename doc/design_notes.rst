@@ -237,6 +237,17 @@ The drawn core
   sigma at slow_cold is 3.86 mV over the same 30 seeds. The rise of the offset sigma from 2.83 mV on
   the first landing was not traced to one device.
 
+Large follower steps
+--------------------
+
+``make datasheet`` stepped the follower by 200 mV up and down from VDD-0.3 V, and neither step
+settles to 1% within 18 us at any corner (``datasheet/results.md``). Up, the step couples onto g1
+through Cin, M1's source-gate voltage collapses and the output runs to the top rail, as in
+``cm_step``. Down, the fall of x2 kicks MNO's gate from 0.31 V to about 0.6 V through CAB, MNO holds
+out within 35 mV of vss for 1.6 to 3.5 us, and inn follows out far enough to forward-bias M2's well
+by about 0.78 V. The hold lasts about as long as the output dip after pd falls, which points to the
+same coupling, and it was not mended. The datasheet states both.
+
 The Python model
 ----------------
 

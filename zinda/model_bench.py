@@ -100,7 +100,9 @@ def figures(data, buffer):
     predicted = float(buffer.noise.density(NOISE_FREQUENCY))
 
     time, vin, vout = data["inverting"]
-    pairs = buffer.transfer.complex_pairs()
+    # The non-dominant pair is the first above the unity-gain frequency. A fit that holds the output
+    # poles as real ones has none, and then the two figures are not printed.
+    pairs = [(natural, quality) for natural, quality in buffer.transfer.complex_pairs() if natural > ugbw]
     pair = {"model_pair_mhz": 1e-6 * pairs[0][0], "model_pair_q": pairs[0][1]} if pairs else {}
     return {
         "noise_err_pct": 100 * abs(predicted - transistors) / transistors,

@@ -1,0 +1,188 @@
+# Datasheet figures beyond the specification's rows
+
+These are the figures that an integrator asks for first and that the specification does not hold to
+a limit: output swing, input common-mode range, input bias current, slew and settling, and PSRR+
+against frequency. Every figure is from the transistors with `zinda_input` and `zinda_ref` extracted
+from their layout and the bias block, stage 2 and the output stage from their schematics (source
+"extracted core"). The benches are plain ngspice decks in `datasheet/` and run through
+`datasheet/datasheet.toml`, a configuration of kind models with no rows, so nothing here gates CI.
+
+Each figure was taken with one bench at one corner per command:
+
+```
+signoff sim -j 2 --out build/datasheet/BENCH_CORNER datasheet/datasheet.toml BENCH --corner CORNER [--at ...]
+```
+
+with `--at vcm=...` for `cmrange`, `--at step=200m,-200m` for `slew` and `--at
+step=10m,-10m,200m,-200m` for `settle`. `make layout` must have written `build/layout/*.gds` first.
+
+| Corner | Process | VDD | Temperature | Passives |
+|---|---|---|---|---|
+| tt | tt | 0.80 V | 27 C | typical |
+| slow_cold | ss | 0.75 V | -20 C | wcs |
+| fast_hot | ff | 0.95 V | 85 C | bcs |
+
+## Output swing
+
+The buffer runs inverting at -1 with 100 kOhm resistors about VDD-0.3 V, and a DC sweep of the input
+in 1 mV steps takes the output from beyond one rail to beyond the other. The input common mode stays
+at VDD-0.3 V, so the figure is that of the output stage and not of the input range (a follower would
+leave its input range first). Two copies of the buffer are swept together, one loaded with 33 pF
+alone and one with 33 pF and 10 kOhm to VDD/2. At DC the 33 pF draws nothing, so that case is loaded
+by the 100 kOhm feedback network alone.
+
+We define the swing as the output range, about the quiescent point (input and output at VDD-0.3 V),
+over which the incremental gain stays within 1% of its value at the quiescent point. The incremental
+gain is the slope of a least-squares line over 10 mV of input, because point-to-point differences
+carry about 0.1% of solver noise. `zinda.post_swing` walks out from the quiescent point on both
+sides and interpolates where the gain leaves the band.
+
+| Figure | tt | slow_cold | fast_hot | Unit |
+|---|---|---|---|---|
+| swing_high_33p_v | 0.725 | 0.684 | 0.862 | V |
+| swing_low_33p_v | 0.056 | 0.049 | 0.076 | V |
+| swing_high_10k_v | 0.718 | 0.677 | 0.857 | V |
+| swing_low_10k_v | 0.081 | 0.071 | 0.105 | V |
+| Top headroom, 10 kOhm (VDD - swing_high_10k_v) | 82 | 73 | 93 | mV |
+| Nominal gain, 33 pF / 10 kOhm | -0.9990 / -0.9981 | -0.9992 / -0.9980 | -0.9991 / -0.9979 | |
+
+The sweep at slow_cold needs 500 iterations per point (`itl2`). With the default of 50, points near
+the top rail fail and fall back to the operating-point loop's 2 ps transient, and the run did not
+finish in 8 minutes.
+
+## Input common-mode range
+
+The follower's loop gain is measured as in `benches/openloop.sp` (double injection) with the input
+common mode set by `--at vcm=...`, from near vss to VDD-0.05 V. Steps are 25 mV near both edges and
+50 to 100 mV between them. The input current is the current into inp at the operating point
+(negative flows out of the pin). Values under 0.001 nA lie below the solver's current tolerance
+(abstol of 1 pA) and are shown as such.
+
+| VDD - vcm (V) | tt (dB) | tt input (nA) | slow_cold (dB) | slow_cold input (nA) | fast_hot (dB) | fast_hot input (nA) |
+|---|---|---|---|---|---|---|
+| 0.800 | | | | | 32.2 | -79280 |
+| 0.750 | 47.6 | -4695 | | | 43.0 | -46403 |
+| 0.725 | 54.0 | -2028 | | | | |
+| 0.700 | 59.9 | -839 | 50.6 | -19.2 | 52.6 | -21417 |
+| 0.675 | 65.1 | -346 | 57.0 | -6.47 | | |
+| 0.650 | 68.3 | -145 | 63.5 | -2.26 | 61.4 | -7275 |
+| 0.625 | | | 67.8 | -0.83 | | |
+| 0.600 | 69.7 | -28.5 | 69.1 | -0.33 | 67.4 | -2030 |
+| 0.550 | | | 69.2 | -0.065 | 69.5 | -574 |
+| 0.500 | 69.0 | -2.04 | 68.9 | -0.016 | | |
+| 0.450 | | | | | 69.2 | -65.6 |
+| 0.400 | 68.2 | -0.24 | 68.2 | -0.0014 | | |
+| 0.350 | | | | | 67.9 | -10.6 |
+| 0.300 | 67.0 | -0.033 | 67.3 | < 0.001 | 67.0 | -4.41 |
+| 0.250 | 66.1 | -0.012 | 66.5 | < 0.001 | 65.7 | -1.80 |
+| 0.200 | 64.6 | -0.0041 | 65.2 | < 0.001 | 63.3 | -0.67 |
+| 0.175 | 63.3 | -0.0023 | 64.3 | < 0.001 | 61.2 | -0.37 |
+| 0.150 | 61.1 | -0.0012 | 62.8 | < 0.001 | 57.8 | -0.16 |
+| 0.125 | 57.3 | < 0.001 | 60.2 | < 0.001 | 53.0 | -0.027 |
+| 0.100 | 51.4 | < 0.001 | 55.2 | < 0.001 | 46.9 | 0.069 |
+| 0.075 | 43.8 | < 0.001 | 47.5 | < 0.001 | 40.0 | 0.14 |
+| 0.050 | 34.9 | < 0.001 | 37.8 | < 0.001 | 31.8 | 0.19 |
+
+The edges below are linear interpolations of the gain in dB between the two sweep points that
+straddle 60 dB.
+
+| Corner | Lower edge | Upper edge | Gain at VDD-0.05 V |
+|---|---|---|---|
+| tt | 0.101 V (VDD-0.699 V) | 0.657 V (VDD-0.143 V) | 34.9 dB |
+| slow_cold | 0.087 V (VDD-0.663 V) | 0.626 V (VDD-0.124 V) | 37.8 dB |
+| fast_hot | 0.292 V (VDD-0.658 V) | 0.784 V (VDD-0.166 V) | 31.8 dB |
+
+The range that holds at every corner is therefore VDD-0.66 V to VDD-0.17 V by the gain alone. Note
+that the specification keeps the input within 0.3 V of VDD. Below that the source-well junction of
+the pair is forward-biased by more than 0.3 V, and the input current grows six to thirteen times for
+every 100 mV (66 nA at VDD-0.45 V and 7.3 uA at VDD-0.65 V at fast_hot). For a source impedance of
+100 kOhm or more the usable range is bounded by that current, not by the gain. The unity-gain
+frequency stays above 3 MHz from VDD-0.65 V to VDD-0.1 V at every corner, and the phase margin has
+its lowest value inside the range at fast_hot (46.5 deg at VDD-0.6 V).
+
+## Input bias current
+
+Two followers sit in one deck at VDD-0.3 V. One has 100 kOhm in series with inp and 100 kOhm in the
+feedback, and one has 1 kOhm in both places. Zero-volt sources read the current into each input of
+the first one (negative flows out of the pin). The added offset is the output offset with 100 kOhm
+less the one with 1 kOhm. That difference is resolved to about 1 uV (the node tolerance vntol), so
+the drop of the two bias currents across 100 kOhm, 100 kOhm·(ibias_n - ibias_p), is given beside it.
+
+| Figure | tt | slow_cold | fast_hot | Unit |
+|---|---|---|---|---|
+| ibias_p_na | -0.033 | -0.00012 | -4.38 | nA |
+| ibias_n_na | -0.027 | -0.00011 | -3.58 | nA |
+| vos_source_mv (100 kOhm less 1 kOhm) | 0.0014 | 0.0009 | 0.079 | mV |
+| vos_drop_mv (bias currents across 100 kOhm) | 0.0006 | 0.000001 | 0.080 | mV |
+| vos_100k_mv, vos_1k_mv (systematic, no mismatch) | 0.281, 0.280 | 0.068, 0.067 | 0.586, 0.507 | mV |
+
+Both inputs source current, from the forward-biased source-well junction of the pair. inp carries
+about 20% more than inn at tt and fast_hot. The replica MR has its well on inp as well, which can
+account for the difference. At slow_cold the currents lie below the solver's current tolerance of 1
+pA, so they mean "under 1 pA", and vos_source_mv there is solver resolution. At fast_hot the two
+offsets agree with the drop across the resistors within 1 uV.
+
+## Slew and settling
+
+The follower starts at VDD-0.3 V and is stepped through 1 kOhm, with 1 kOhm feedback and 33 pF, by
+an input edge of 10 ns at 2 us. The transient runs 20 us. The final value is the operating point
+with the input at its final level, so it includes the floating gates at their DC bias. Slew is taken
+from 20% to 80% of the 200 mV steps. Settling is the time from the middle of the input edge until
+the output stays within 1% of the step, from `zinda.post_settle` (it needs 2 us of record after the
+settle point).
+
+| Figure | tt | slow_cold | fast_hot | Unit |
+|---|---|---|---|---|
+| settle_us, 10 mV up | 3.57 | 5.13 | 2.28 | us |
+| settle_us, 10 mV down | 3.48 | 5.17 | 2.21 | us |
+| overshoot_pct, 10 mV up | 29.3 | 24.0 | 48.9 | % |
+| overshoot_pct, 10 mV down | 31.4 | 24.4 | 58.9 | % |
+| slew_up_v_per_us, 200 mV | 0.578 | 0.084 | 1.60 | V/us |
+| slew_down_v_per_us, 200 mV | 15.8 | 13.6 | 14.7 | V/us |
+| settle_us, 200 mV up | fails | fails | fails | |
+| settle_us, 200 mV down | fails | fails | fails | |
+
+Neither 200 mV step settles within the record at any corner. The post fails with these errors, the
+output's distance from its final value at 20 us against a band of 2 mV:
+
+| Step | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 200 mV up | +53.9 mV | -26.5 mV | +40.0 mV |
+| 200 mV down | +47.6 mV | +92.4 mV | +3.4 mV |
+
+The large steps are not slew-limited in the usual sense:
+
+- Up: the step couples onto g1 through Cin, M1's source-gate voltage collapses and the output runs
+  to the top rail at tt and fast_hot (overshoot 50%) and creeps back over tens of microseconds. At
+  slow_cold it reaches only 87% of the step in 20 us, and the 20% to 80% time is 1.4 us. This is the
+  floating-gate storage that keeps the own row `cm_step` open.
+- Down: the output falls with the input edge (the input itself moves at 20 V/us, so the printed down
+  slew is that of the edge) and goes on to vss. It stays at its lowest level, within 35 mV of vss,
+  for 2.7 us at tt, 3.5 us at slow_cold and 1.6 us at fast_hot, then returns and creeps on as the
+  gates recover. A scratch run at tt with the inner nodes saved showed the sequence: g1 falls with
+  the input, o1 and x2 rise, MNO's gate gn is kicked from 0.31 V to about 0.6 V through CAB, and MNO
+  holds out at vss. inn then follows out to about 20 mV, so M2's well is forward-biased by about
+  0.78 V until the loop recovers. The recovery time is close to the 2.5 us of the output dip after
+  pd falls, which the datasheet already states.
+
+Note that the 200 mV down step ends at VDD-0.5 V, outside the specification's input range.
+
+## PSRR+
+
+The follower at VDD-0.3 V has a 1 V AC source on the supply (behind 0.5 Ohm) with the input held at
+a fixed level. PSRR+ is the ratio of the supply signal to the output signal. The curve runs from
+1 mHz to 10 MHz at 20 points per decade, and each run writes it to `psrr.txt` (frequency, PSRR in dB
+and its phase in degrees) in its run folder under `build/datasheet/`.
+
+| Figure | tt | slow_cold | fast_hot | Unit |
+|---|---|---|---|---|
+| psrr_dc_db (1 mHz) | 73.1 | 63.5 | 74.8 | dB |
+| psrr_10hz_db | 73.0 | 63.4 | 74.8 | dB |
+| psrr_1khz_db | 60.6 | 63.2 | 66.2 | dB |
+| psrr_10khz_db | 36.1 | 33.5 | 39.6 | dB |
+| psrr_100khz_db | 18.5 | 18.1 | 20.0 | dB |
+| psrr_1mhz_db | 13.0 | 13.7 | 12.2 | dB |
+
+The rejection falls by about 20 dB per decade between 1 kHz and 100 kHz, as the loop gain does, and
+flattens near 13 dB at 1 MHz. Above 100 kHz little is left, so a supply that carries switching
+ripple needs filtering ahead of the macro.
