@@ -108,6 +108,10 @@ Only a last line of `SIGNOFF PASS` is signed off. Until every row is met, `signo
 ranges (`crossings/crossings.toml`) and the power-up bench on 300 us and 1 ms ramps, outside CI.
 The results are in the design notes.
 
+`make datasheet` runs the benches of the datasheet's figures without a limit (output swing, input
+range, input bias current, slew and settling, PSRR+ against frequency) at the three corners, outside
+CI, through `datasheet/datasheet.toml`. Their results are in `datasheet/results.md`.
+
 `make model` runs the model bench at tt and redraws its Bode, noise and THD plots
 (`doc/model_*_tt.png`).
 
