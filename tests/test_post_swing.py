@@ -1,14 +1,10 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+import test_measure
+from test_measure import figures
 from zinda.post_swing import incremental_gain, swing
 
-ROOT = Path(__file__).resolve().parents[1]
 REFERENCE = 0.5
 TOLERANCE = 0.01
 
@@ -57,23 +53,7 @@ def write_sweep(folder, columns, reference=REFERENCE, name="swing.txt"):
 
 
 def run_post(folder, *arguments):
-    environment = dict(os.environ)
-    if folder is None:
-        environment.pop("SIGNOFF_DIR", None)
-    else:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run(
-        [sys.executable, "-m", "zinda.post_swing", *arguments],
-        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60,
-    )
-
-
-def figures(stdout):
-    result = {}
-    for line in stdout.splitlines():
-        name, value = line.split(" = ")
-        result[name] = float(value)
-    return result
+    return test_measure.run_post("zinda.post_swing", folder, *arguments)
 
 
 TWO_LOADS = ["--trace", "v(out)", "--name", "33p", "--trace", "v(out_10k)", "--name", "10k"]
