@@ -249,7 +249,6 @@ def simulate(folder, header, netlist, vdd):
         "point": point,
         "input_driven": (frequency, *phasors(input_driven)),
         "current_driven": (frequency, *phasors(current_driven)),
-        "coupling": tone,
         "buffer_noise": (noise_frequency, buffer_noise),
         "input_noise": (stage_frequency, stage_noise),
         "pair": (pair_in, pair_current),

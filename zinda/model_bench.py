@@ -142,15 +142,16 @@ def main(argv=None):
     # RECORD FOR THE PLOTS
     summary = {"figures": results, "model": buffer.to_dict()}
     (folder / "model.json").write_text(json.dumps(summary, indent=2) + "\n")
+    frequency, gain, *_ = responses(data)
     np.savez(
         folder / "model_curves.npz",
-        open_loop_frequency=responses(data)[0],
-        open_loop=responses(data)[1],
+        open_loop_frequency=frequency,
+        open_loop=gain,
         buffer_noise_frequency=data["buffer_noise"][0],
         buffer_noise=data["buffer_noise"][1],
         input_noise_frequency=data["input_noise"][0],
         input_noise=data["input_noise"][1],
-        model_open_loop=buffer.transfer.response(responses(data)[0]),
+        model_open_loop=buffer.transfer.response(frequency),
         model_noise=buffer.noise.density(data["input_noise"][0]),
         model_harmonics=model.harmonics(buffer, AMPLITUDE, TONE, "inverting"),
     )
