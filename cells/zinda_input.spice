@@ -1,4 +1,4 @@
-.subckt zinda_input vdd vss inp inn o1 ncm ibias pd pd_b tie tie_b
+.subckt zinda_input vdd vss inp inn o1 ncm ibias pd pd_b tie tie_b isns vcmc
 
 * PAIR AND REPLICA
 * M1 and M2, like M3 and M4, are drawn as two halves each in ABBA order, which LVS merges.
@@ -19,6 +19,30 @@ XCin2b g2 inn cap_cmim w=17.52u l=28.86u
 XCin2c g2 inn cap_cmim w=17.52u l=28.86u
 XCin2d g2 inn cap_cmim w=17.52u l=28.86u
 
+* PAIR-CURRENT LOOP COUPLING
+* Eight units per side, twice Cin, so vcmc needs about 0.15 V for a 0.2 V common-mode step. The
+* units are interleaved with the Cin arrays, so Ccm1 and Ccm2 match to the unit. Each array returns
+* to vcmc through its own Rk, so near the unity-gain frequency Ccm floats with its gate and the
+* signal keeps most of the gate attenuation it had without the loop.
+XRk1 cb1 vcmc vss rhigh w=0.5u l=18.5u b=0           ; 50 kOhm, corner near 500 kHz with Ccm
+XRk2 cb2 vcmc vss rhigh w=0.5u l=18.5u b=0
+XCcm1a g1 cb1 cap_cmim w=17.52u l=28.86u
+XCcm1b g1 cb1 cap_cmim w=17.52u l=28.86u
+XCcm1c g1 cb1 cap_cmim w=17.52u l=28.86u
+XCcm1d g1 cb1 cap_cmim w=17.52u l=28.86u
+XCcm1e g1 cb1 cap_cmim w=17.52u l=28.86u
+XCcm1f g1 cb1 cap_cmim w=17.52u l=28.86u
+XCcm1g g1 cb1 cap_cmim w=17.52u l=28.86u
+XCcm1h g1 cb1 cap_cmim w=17.52u l=28.86u
+XCcm2a g2 cb2 cap_cmim w=17.52u l=28.86u
+XCcm2b g2 cb2 cap_cmim w=17.52u l=28.86u
+XCcm2c g2 cb2 cap_cmim w=17.52u l=28.86u
+XCcm2d g2 cb2 cap_cmim w=17.52u l=28.86u
+XCcm2e g2 cb2 cap_cmim w=17.52u l=28.86u
+XCcm2f g2 cb2 cap_cmim w=17.52u l=28.86u
+XCcm2g g2 cb2 cap_cmim w=17.52u l=28.86u
+XCcm2h g2 cb2 cap_cmim w=17.52u l=28.86u
+
 * PSEUDO-RESISTORS
 * The pair leaks about 15 pA of gate current per device, so the gate resistors are biased channels
 * of about 30 MOhm rather than off devices. Their wells sit on vqfg, which keeps the junctions beside
@@ -33,6 +57,8 @@ XMTn1 g1 tie ibias vss sg13_lv_nmos w=4u l=2u         ; long channel still condu
 XMTp1 g1 tie_b ibias ibias sg13_lv_pmos w=4u l=1u      ; restores a 3 pF gate within about 1 us
 XMTn2 g2 tie ibias vss sg13_lv_nmos w=4u l=2u
 XMTp2 g2 tie_b ibias ibias sg13_lv_pmos w=4u l=1u
+XMTn3 vcmc tie ibias vss sg13_lv_nmos w=4u l=2u       ; vcmc rests on the bias line with the gates
+XMTp3 vcmc tie_b ibias ibias sg13_lv_pmos w=4u l=1u
 XMup ibias pd_b vdd vdd sg13_lv_pmos w=1u l=0.13u     ; bias line to vdd in power-down
 
 * LOADS
@@ -40,6 +66,8 @@ XM3 o1 ncm s3 vss sg13_lv_nmos w=8u l=4u ng=2         ; strong inversion keeps g
 XM4 o2 ncm s4 vss sg13_lv_nmos w=8u l=4u ng=2
 XMF3 s3 pd_b vss vss sg13_lv_nmos w=4u l=0.13u        ; footer, cuts leakage of the long load
 XMF4 s4 pd_b vss vss sg13_lv_nmos w=4u l=0.13u
+XM3s isns ncm s3s vss sg13_lv_nmos w=4u l=4u          ; one finger of M3, senses half the mean pair current
+XMF3s s3s pd_b vss vss sg13_lv_nmos w=2u l=0.13u      ; footer scaled like the sense
 * R1 and R2 are drawn as ten segments each, interleaved ABBA, which LVS merges in series.
 XR1 o1 ncm vss rhigh w=0.5u l=474u b=0                ; 1.4 MOhm, A1 limited by the drains' own resistance
 XR2 o2 ncm vss rhigh w=0.5u l=474u b=0

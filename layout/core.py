@@ -477,7 +477,7 @@ def draw_input():
     straps = {}
     rect(cell, NWELL, 22.74, gate_row - 0.5, 54.06, gate_row + 12.6)
     implant(cell, PSD, bias, 0.18)
-    tap(cell, "ntap1", 23.24, gate_row + 11.1, 30.32, horizontal=True, width=1.0)
+    well_tap = tap(cell, "ntap1", 23.24, gate_row + 11.1, 30.32, horizontal=True, width=1.0)
     rect(cell, NWELL, 69.0, gate_row - 0.5, 72.5, gate_row + 3.5)
     supply = tap(cell, "ntap1", 69.5, gate_row + 2.0, 2.5, horizontal=True, width=1.0)
     tap(cell, "ptap1", -3.2, gate_row - 3.9, 71.2, horizontal=True)
@@ -500,8 +500,8 @@ def draw_input():
     rail(cell, mpsr, [0], ibias)
     rail(cell, mup, [1], ibias)
     rect(cell, METAL2, 23.24, ibias - 0.15, 78.35, ibias + 0.15)
-    rect(cell, METAL2, 34.8, g1 - 0.15, 62.2, g1 + 0.15)
-    rect(cell, METAL2, 39.8, g2 - 0.15, 64.4, g2 + 0.15)
+    rect(cell, METAL2, 7.8, g1 - 0.15, 62.2, g1 + 0.15)
+    rect(cell, METAL2, 39.34, g2 - 0.15, 64.4, g2 + 0.15)
 
     # replica diode and its feed
     psg = gate(cell, mpsr)
@@ -527,48 +527,79 @@ def draw_input():
     rect(cell, METAL2, mup.x(0) - 0.2, gate_row + 0.3, 70.05, supply[1] + 0.45)
     stack(cell, 69.85, supply[1] + 0.42, 1, 2, pad=False)
 
+    # vcmc tie
+    # MTp3 in the ties' well and MTn3 beside it, above the matched ties, their drains on Metal3
+    mtp3 = Mos(cell, "pmos", 51.0, gate_row + 5.5, w="4u", l="1u", ng="1")
+    mtn3 = Mos(cell, "nmos", 55.6, gate_row + 5.5, w="4u", l="2u", ng="1")
+    vcmc = gate_row + 7.5
+    for mos, index in ((mtp3, 0), (mtn3, 1)):
+        x = mos.x(index)
+        rect(cell, METAL1, x - 0.145, vcmc - 0.145, x + 0.145, vcmc + 0.145)
+        stack(cell, x, vcmc, 1, 3, pad=False)
+    rect(cell, METAL3, mtp3.x(0) - 0.15, vcmc - 0.15, 60.21, vcmc + 0.15)
+    stretch(cell, mtp3, 1, well_tap[1] + 0.1)
+    stretch(cell, mtn3, 0, well_tap[3])
+    rect(cell, METAL1, well_tap[2] - 0.5, well_tap[3] - 0.3, mtn3.stripes[0][2], well_tap[3])
+    tie_b_gate = gate(cell, mtp3)
+    rect(cell, METAL1, 49.855, tie_b_gate[1], tie_b_gate[2], tie_b_gate[3])
+    stack(cell, 50.0, (tie_b_gate[1] + tie_b_gate[3]) / 2, 1, 2, pad=False)
+    tie_gate = gate(cell, mtn3)
+    tie_x, tie_y = (tie_gate[0] + tie_gate[2]) / 2, (tie_gate[1] + tie_gate[3]) / 2
+    stack(cell, tie_x, tie_y, 1, 2, pad=False)
+
     # LOAD ROW
-    # load_row M3/M4 ABBA between dummies, footers, power-down clamps
+    # M3/M4 ABBA with the sense M3s at their centre, between dummies, then footers and power-down clamps
     load_row = 4.0
-    load = row(cell, "nmos", 4.0, load_row, [(4, 4, 1)] * 6)
-    foot = row(cell, "nmos", 35.5, load_row, [(4, 0.13, 1)] * 4)
-    clamps = row(cell, "nmos", 41.5, load_row, [(0.3, 0.13, 1)] * 3, space=1.19)
+    load = row(cell, "nmos", 4.0, load_row, [(4, 4, 1)] * 7)
+    m3s = load[3]
+    foot = row(cell, "nmos", load[-1].x1 + 1.42, load_row, [(4, 0.13, 1)] * 3)
+    # MF3s is half as wide, so it is placed flush with the tops to share the footers' gate strap
+    mf3s = Mos(cell, "nmos", foot[-1].x1 + 0.4, load_row + 2.0, w="2u", l="0.13u", ng="1")
+    foot += [mf3s] + row(cell, "nmos", mf3s.x1 + 0.4, load_row, [(4, 0.13, 1)])
+    clamps = row(cell, "nmos", foot[-1].x1 + 1.56, load_row, [(0.3, 0.13, 1)] * 3, space=1.19)
     tap(cell, "ptap1", -3.2, load_row - 2.0, 120.5, horizontal=True)
     s4, s3, o2, o1 = load_row + 0.6, load_row + 1.4, load_row + 2.2, load_row + 3.0
+    isns, s3s = load_row - 0.2, load_row + 3.8
     o2_far = load_row  # o2 steps down past the clamps, away from o1
     pd_b, ncm = load_row + 5.0, load_row + 5.8
-    for mos in (load[0], load[5], foot[0], foot[3]):
+    for mos in (load[0], load[-1], foot[0], foot[-1]):
         dummy_tie(cell, mos)
         for index in (0, 1):
             stretch(cell, mos, index, load_row - 1.6)
-    strap = common_gate(cell, load[1:5])
+    strap = common_gate(cell, load[1:-1])
     stack(cell, 20.0, (strap[1] + strap[3]) / 2, 1, 2, pad=False)
     rect(cell, METAL2, 19.85, (strap[1] + strap[3]) / 2, 20.15, ncm)
-    for mos, source, drain in zip(load[1:5], (s3, s4, s4, s3), (o1, o2, o2, o1)):
+    for mos, source, drain in zip(load[1:-1], (s3, s4, s3s, s4, s3), (o1, o2, isns, o2, o1)):
         rail(cell, mos, [0], source)
         rail(cell, mos, [1], drain)
-    rail(cell, foot[1], [0], s3)
-    rail(cell, foot[2], [0], s4)
-    for mos in foot[1:3] + clamps:
-        stretch(cell, mos, 1 if mos in foot else 0, load_row - 1.6)
-    strap = common_gate(cell, foot[1:3])
-    stack(cell, 37.9, (strap[1] + strap[3]) / 2, 1, 2, pad=False)
-    rect(cell, METAL2, 37.75, (strap[1] + strap[3]) / 2, 38.05, pd_b + 0.15)
+    for mos, source in zip(foot[1:-1], (s3, s4, s3s)):
+        rail(cell, mos, [0], source)
+        stretch(cell, mos, 1, load_row - 1.6)
+    for mos in clamps:
+        stretch(cell, mos, 0, load_row - 1.6)
+    strap = common_gate(cell, foot[1:-1])
+    pd_b_x = (strap[0] + strap[2]) / 2
+    stack(cell, pd_b_x, (strap[1] + strap[3]) / 2, 1, 2, pad=False)
+    rect(cell, METAL2, pd_b_x - 0.15, (strap[1] + strap[3]) / 2, pd_b_x + 0.15, pd_b + 0.15)
     strap = common_gate(cell, clamps)
-    stack(cell, 43.0, (strap[1] + strap[3]) / 2, 1, 2, pad=False)
-    rect(cell, METAL2, 42.85, 0.85, 43.15, (strap[1] + strap[3]) / 2)
+    pd_x = clamps[0].x1 + 0.69
+    stack(cell, pd_x, (strap[1] + strap[3]) / 2, 1, 2, pad=False)
+    rect(cell, METAL2, pd_x - 0.15, 0.85, pd_x + 0.15, (strap[1] + strap[3]) / 2)
     for mos, target in zip(clamps, (o1, o2, ncm)):
         rail(cell, mos, [1], load_row - 0.7)
         riser(cell, mos.x(1), load_row - 0.7, target)
-    rect(cell, METAL2, 9.0, s3 - 0.15, 37.0, s3 + 0.15)
-    rect(cell, METAL2, 14.1, s4 - 0.15, 38.2, s4 + 0.15)
-    rect(cell, METAL2, 18.5, o2 - 0.15, 48.15, o2 + 0.15)
-    rect(cell, METAL2, 47.85, o2_far - 0.15, 48.15, o2 + 0.15)
-    rect(cell, METAL2, 47.85, o2_far - 0.15, 87.4, o2_far + 0.15)
+    step = clamps[-1].x1 + 1.69
+    rect(cell, METAL2, load[1].x(0) - 0.23, s3 - 0.15, foot[1].x(0) + 0.14, s3 + 0.15)
+    rect(cell, METAL2, load[2].x(0) - 0.21, s4 - 0.15, foot[2].x(0) + 0.13, s4 + 0.15)
+    rect(cell, METAL2, m3s.x(0) - 0.145, s3s - 0.15, mf3s.x(0) + 0.145, s3s + 0.15)
+    rect(cell, METAL2, load[2].x(1) - 0.19, o2 - 0.15, step + 0.15, o2 + 0.15)
+    rect(cell, METAL2, step - 0.15, o2_far - 0.15, step + 0.15, o2 + 0.15)
+    rect(cell, METAL2, step - 0.15, o2_far - 0.15, 87.4, o2_far + 0.15)
     rect(cell, METAL2, 11.8, o1 - 0.15, 85.9, o1 + 0.15)
     rect(cell, METAL2, -1.65, ncm - 0.15, 113.65, ncm + 0.15)
-    rect(cell, METAL2, 37.75, pd_b - 0.15, 75.35, pd_b + 0.15)
-    rect(cell, METAL2, -3.5, 0.85, 43.15, 1.15)
+    rect(cell, METAL2, pd_b_x - 0.15, pd_b - 0.15, 75.35, pd_b + 0.15)
+    rect(cell, METAL2, -3.5, 0.85, pd_x + 0.15, 1.15)
+    rect(cell, METAL2, 1.0, isns - 0.15, m3s.x(1) + 0.145, isns + 0.15)
 
     # RESISTORS
     # R1 (A) and R2 (B) as ten rhigh segments each, ABBA with a dummy at each end
@@ -615,59 +646,121 @@ def draw_input():
 
     # SHUNT CAPACITOR CR2
     # Two units whose sides sit on the Vmim pitch, stacked, plates joined
-    place(cell, device("cmim", w="13.74u", l="4.92u"), 51.0, 0.0)
-    place(cell, device("cmim", w="8.7u", l="3.66u"), 51.0, 6.12)
-    rect(cell, TOPMETAL1, 50.94, 4.9, 59.76, 6.14)
-    rect(cell, TOPMETAL1, 63.0, o2_far - 0.82, 67.9, 4.98)
-    stack(cell, 67.0, o2_far, 2, 6)
-    rect(cell, METAL5, 48.6, ncm - 0.6, 50.5, 10.38)
-    stack(cell, 49.0, ncm, 2, 5)
+    shunt = 57.3
+    place(cell, device("cmim", w="13.74u", l="4.92u"), shunt, 0.0)
+    place(cell, device("cmim", w="8.7u", l="3.66u"), shunt, 6.12)
+    rect(cell, TOPMETAL1, shunt - 0.06, 4.9, shunt + 8.76, 6.14)
+    rect(cell, TOPMETAL1, shunt + 12.0, o2_far - 0.82, shunt + 16.9, 4.98)
+    stack(cell, shunt + 16.0, o2_far, 2, 6)
+    rect(cell, METAL5, shunt - 2.4, ncm - 0.6, shunt - 0.5, 10.38)
+    stack(cell, shunt - 2.0, ncm, 2, 5)
 
-    # INPUT CAPACITORS
-    # Cin1 (A) and Cin2 (B) in four units each, columns ABBA of two stacked units; the floating
-    # gate_row are the top plates. Unit sides sit on the Vmim pitch (1.26 um steps less 0.12 um), so
-    # the via array reaches 0.36 um from every edge of the MIM.
-    caps = 55.0
-    columns = {"A": (0.0, 61.56), "B": (20.52, 41.04)}
+    # COUPLING CAPACITORS
+    # Cin1 (A), Cin2 (B), Ccm1 (C) and Ccm2 (D) in two bands of six columns, each column two stacked
+    # units with both plates joined: D B D | C A C below and C A C | D B D above. Every capacitor is
+    # point-symmetric about the centre of the array, and its halves are mirror images with g1 and g2
+    # swapped. The floating gates are the top plates. Unit sides sit on the Vmim pitch (1.26 um steps
+    # less 0.12 um), so the via array reaches 0.36 um from every edge of the MIM.
+    caps, upper, pitch = 55.0, 118.96, 20.52
     unit = device("cmim", w="17.52u", l="28.86u")
-    for x in columns["A"] + columns["B"]:
-        for y in (caps, caps + 30.06):
-            place(cell, unit, x, y)
-        rect(cell, TOPMETAL1, x - 0.06, caps + 28.8, x + 17.58, caps + 30.12)
-        rect(cell, METAL5, x - 0.6, caps + 28.2, x + 18.12, caps + 30.7)
-    for x in (34.52, 43.54):
-        rect(cell, METAL5, x, caps - 2.4, x + 1.0, caps)
-    rect(cell, METAL5, 34.52, caps - 2.4, 44.54, caps - 1.6)
-    for x in (25.52, 51.92):
-        rect(cell, TOPMETAL1, x, caps - 5.2, x + 1.64, caps + 0.5)
-    rect(cell, TOPMETAL1, 25.52, caps - 5.2, 53.56, caps - 3.56)
-    for x in (7.18, 70.26):
-        rect(cell, TOPMETAL1, x, caps - 10.6, x + 1.64, caps + 0.5)
-    rect(cell, TOPMETAL1, 7.18, caps - 10.6, 71.9, caps - 8.96)
-    for x in (2.5, 75.58):
-        rect(cell, METAL5, x, caps - 13.0, x + 1.0, caps)
-    rect(cell, METAL5, 2.5, caps - 13.0, 79.3, caps - 12.2)
+    for band in (caps, upper):
+        for column in range(6):
+            x = pitch * column
+            for y in (band, band + 30.06):
+                place(cell, unit, x, y)
+            rect(cell, TOPMETAL1, x - 0.06, band + 28.8, x + 17.58, band + 30.12)
+            rect(cell, METAL5, x - 0.6, band + 28.2, x + 18.12, band + 30.7)
+
+    # gate combs
+    # Each half band has a comb on its lower edge, and the upper combs run down the sides. The combs
+    # keep twice the TopMetal1 space from the other gate's plates, and g1 joins its halves on the
+    # gate row's rail rather than alongside g2, to keep the coupling between the gates low.
+    g1_line, g2_line = caps - 4.16, caps - 7.44
+    for x0, x1 in ((-0.06, 58.62), (61.5, 120.18)):
+        rect(cell, TOPMETAL1, x0, caps - 1.7, x1, caps)
+    rect(cell, TOPMETAL1, -4.98, upper - 1.7, 58.62, upper)
+    rect(cell, TOPMETAL1, 61.5, upper - 1.7, 125.1, upper)
+    rect(cell, TOPMETAL1, -4.98, g1_line - 0.82, -3.34, upper - 1.7)
+    rect(cell, TOPMETAL1, 123.46, g2_line - 0.82, 125.1, upper - 1.7)
+    rect(cell, TOPMETAL1, -4.98, g1_line - 0.82, 8.82, g1_line + 0.82)
+    rect(cell, TOPMETAL1, 61.18, g1_line - 0.82, 63.14, caps - 1.7)
+    rect(cell, TOPMETAL1, 38.72, g2_line - 0.82, 125.1, g2_line + 0.82)
+
+    # bottom plates
+    # Cin through tabs into the channels. Each Ccm joins its lower half on a strip in the middle
+    # channel and its upper half on a strip along the top, and the halves cross at the centre.
+    inp, inn = caps - 9.5, caps - 10.5
+    well_y = pair_row + 8.1
+    rect(cell, METAL5, 2.7, inp - 0.3, 97.92, inp + 0.3)
+    rect(cell, METAL5, 22.2, inn - 0.3, 101.4, inn + 0.3)
+    for band in (caps, upper):
+        for x in (22.5, 97.62):
+            rect(cell, METAL5, x - 0.4, band - 1.8, x + 0.4, band - 0.5)
+            stack(cell, x, band - 1.4, 4, 5)
+    rect(cell, METAL4, 22.35, well_y, 22.65, caps - 1.4)
+    stack(cell, 22.5, inn, 4, 5)
+    rect(cell, METAL4, 97.47, inp, 97.77, caps - 1.4)
+    stack(cell, 97.62, inp, 4, 5)
+    # the upper ones down the column gaps next to the sides
+    for x, gap, line in ((22.5, 19.02, inp), (97.62, 101.1, inn)):
+        rect(cell, METAL4, min(x, gap) - 0.15, upper - 1.55, max(x, gap) + 0.15, upper - 1.25)
+        rect(cell, METAL4, gap - 0.15, line, gap + 0.15, upper - 1.25)
+        stack(cell, gap, line, 4, 5)
+    # Ccm strips, cb2 on the D halves and cb1 on the C halves
+    track = caps + 60.2  # clear of the lower plates by the wide-metal space
+    for lower, upper_columns, x0, x1 in (((0, 2), (3, 5), 7.76, 59.51), ((3, 5), (0, 2), 60.61, 112.36)):
+        rect(cell, METAL5, x0, track, x1, track + 0.9)
+        for column in lower:
+            x = pitch * column + 8.76
+            rect(cell, METAL5, x - 1.0, caps + 59.4, x + 1.0, track)
+        for column in upper_columns:
+            x = pitch * column + 8.76
+            rect(cell, METAL5, x - 1.0, upper + 59.4, x + 1.0, upper + 60.3)
+        x0, x1 = pitch * upper_columns[0] + 7.76, pitch * upper_columns[1] + 9.76
+        rect(cell, METAL5, x0, upper + 60.2, x1, upper + 61.2)
+
+    # crossing, cb2 over on Metal5 and cb1 under on Metal4
+    cross = upper - 1.76
+    rect(cell, METAL5, 59.11, track + 0.42, 59.51, cross + 0.2)
+    rect(cell, METAL5, 59.11, cross - 0.2, 62.46, cross + 0.2)
+    rect(cell, METAL5, 61.66, cross - 0.2, 62.46, upper - 0.06)
+    rect(cell, METAL4, 60.61, track + 0.42, 61.01, cross + 0.2)
+    rect(cell, METAL4, 57.66, cross - 0.2, 61.01, cross + 0.2)
+    stack(cell, 58.06, cross, 4, 5)
+    rect(cell, METAL5, 57.66, cross - 0.2, 58.46, upper - 0.06)
+
+    # LOOP RESISTORS
+    # Rk2 (cb2) and Rk1 (cb1) side by side in the centre gap of the lower band, their cb heads on the
+    # middle channel's strips and their vcmc heads joined below
+    length = 18.5
+    body = track + 0.42 - length - 0.28
+    segment = device("rhigh", w="0.5u", l=f"{length:g}u", b="0")
+    for x in (59.06, 60.56):
+        place(cell, segment, x, body)
+        rect(cell, EXTBLOCK, x - 0.2, body, x + 0.7, body + length)
+        rect(cell, NSD, x - 0.18, body, x + 0.68, body + length)
+        stack(cell, x + 0.25, track + 0.42, 1, 5)
+    rect(cell, METAL1, 59.08, body - 0.41, 61.04, body - 0.15)
+    stack(cell, 60.06, body - 0.28, 1, 3)
+    rect(cell, METAL3, 59.91, vcmc - 0.15, 60.21, body - 0.28)
 
     # GATE, WELL AND BIAS WIRING
-    top_g1, top_g2, top_in, top_inn = caps - 9.78, caps - 4.38, caps - 12.6, caps - 2.0
     strap_y = pair_row + 6.37
-    well_y = pair_row + 8.1
     for x in (8.0, 62.0):
-        stack(cell, x, top_g1, 3, 6)
-        rect(cell, METAL3, x - 0.15, strap_y, x + 0.15, top_g1)
+        stack(cell, x, g1_line, 3, 6)
+        rect(cell, METAL3, x - 0.15, strap_y, x + 0.15, g1_line)
         stack(cell, x, strap_y, 1, 3, pad=False)
-    stack(cell, 62.0, g1, 2, 3)
-    stack(cell, 46.8, top_g2, 3, 6)
-    rect(cell, METAL3, 46.65, strap_y, 46.95, top_g2)
-    stack(cell, 46.8, strap_y, 1, 3, pad=False)
-    stack(cell, 46.8, g2, 2, 3)
+        stack(cell, x, g1, 2, 3)
+    for y in (g2_line, caps - 0.85):
+        stack(cell, 39.54, y, 3, 6)
+    rect(cell, METAL3, 39.39, strap_y, 39.69, caps - 0.85)
+    stack(cell, 39.54, strap_y, 1, 3, pad=False)
+    stack(cell, 39.54, g2, 2, 3)
     for x in (3.0, 57.0, 79.0):
-        stack(cell, x, top_in, 4, 5)
-        rect(cell, METAL4, x - 0.15, well_y, x + 0.15, top_in)
+        stack(cell, x, inp, 4, 5)
+        rect(cell, METAL4, x - 0.15, well_y, x + 0.15, inp)
         stack(cell, x, well_y, 1, 4)
-    stack(cell, 44.0, top_inn, 4, 5)
-    rect(cell, METAL4, 43.85, well_y, 44.15, top_inn)
-    stack(cell, 44.0, well_y, 1, 4)
+    stack(cell, 22.5, well_y, 1, 4)
 
     # drains down to the load_row
     for x, target in ((12.0, o1), (65.0, o1), (40.0, o2)):
@@ -698,7 +791,8 @@ def draw_input():
     # tie and tie_b out to the edges
     tie_strap = straps[tie_n[1]]
     stack(cell, 63.0, (tie_strap[1] + tie_strap[3]) / 2, 1, 2, pad=False)
-    rect(cell, METAL2, 63.0, tie_strap[1] - 0.02, 118.0, tie_strap[3] + 0.02)
+    rect(cell, METAL2, tie_x - 0.15, tie_strap[1] - 0.02, 118.0, tie_strap[3] + 0.02)
+    rect(cell, METAL2, tie_x - 0.15, tie_strap[1] - 0.02, tie_x + 0.15, tie_y)
     tieb_strap = straps[tie_p[1]]
     stack(cell, 50.0, (tieb_strap[1] + tieb_strap[3]) / 2, 1, 2, pad=False)
     rect(cell, METAL2, 49.85, (tieb_strap[1] + tieb_strap[3]) / 2, 50.15, 41.15)
@@ -708,7 +802,7 @@ def draw_input():
     pin(cell, METAL2, "vdd", 0.0, pair_row + 0.85, 1.0, pair_row + 1.15)
     pin(cell, METAL3, "vss", -3.15, 10.0, -2.85, 11.0)
     pin(cell, METAL4, "inp", 2.85, 38.0, 3.15, 39.0)
-    pin(cell, METAL4, "inn", 43.85, 38.0, 44.15, 39.0)
+    pin(cell, METAL4, "inn", 22.35, 38.0, 22.65, 39.0)
     pin(cell, METAL2, "o1", 80.0, o1 - 0.15, 81.0, o1 + 0.15)
     pin(cell, METAL3, "ncm", -1.65, 20.0, -1.35, 21.0)
     pin(cell, METAL2, "ibias", 78.05, 22.0, 78.35, 23.0)
@@ -716,6 +810,8 @@ def draw_input():
     pin(cell, METAL3, "pd_b", 75.05, 20.0, 75.35, 21.0)
     pin(cell, METAL2, "tie", 117.0, tie_strap[1] - 0.02, 118.0, tie_strap[3] + 0.02)
     pin(cell, METAL2, "tie_b", -3.5, 40.85, -2.5, 41.15)
+    pin(cell, METAL2, "isns", 1.0, isns - 0.15, 2.0, isns + 0.15)
+    pin(cell, METAL3, "vcmc", 59.91, 40.0, 60.21, 41.0)
     return cell
 
 

@@ -1,0 +1,39 @@
+.subckt zinda_cmloop vdd vss isns vcmc ibias vbp pd pd_b tie tie_b
+
+* SENSE MIRROR
+* The sense current of M3s is turned round twice, so it sinks from the integrator against the
+* target, and a rise of the pair current lowers vint and lifts vcmc.
+XMD isns isns vdd vdd sg13_lv_pmos w=24u l=4u ng=12  ; diode for the sense current, 2 um fingers
+XMC nsense isns vdd vdd sg13_lv_pmos w=2u l=4u ng=1  ; 1:12 copy, sets the pair current at tt to that of the replica alone
+XMND nsense nsense nfoot1 vss sg13_lv_nmos w=4u l=8u ng=2
+XMNF1 nfoot1 pd_b vss vss sg13_lv_nmos w=1u l=0.13u
+XMNC vint nsense nfoot2 vss sg13_lv_nmos w=4u l=8u ng=2 ; drain near the diode's level, so the copy holds its ratio
+XMNF2 nfoot2 pd_b vss vss sg13_lv_nmos w=1u l=0.13u
+
+* TARGET
+XMT vint vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=2     ; quarter of the reference mirror unit, the sense copy at the nominal pair current
+
+* OUTPUT STAGE
+* A common-source stage with Miller feedback keeps vint near one gate-source voltage above vss,
+* where both integrator inputs stay saturated, and drives vcmc from rail to rail.
+XCm vcmc cz cap_cmim w=26u l=26u                      ; 1 pF, crossover near 300 kHz at tt
+XRz cz vint vss rhigh w=0.5u l=85u b=0               ; 230 kOhm, zero near 700 kHz for the Ccm path's lag
+XMCS vcmc vint csfoot vss sg13_lv_nmos w=8u l=1u ng=4
+XMCSF csfoot pd_b vss vss sg13_lv_nmos w=4u l=0.13u
+XMCL vcmc vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=8    ; 1 uA load, a copy of the reference mirror
+
+* REST LEVEL WHILE TIED
+* While tie is high vint is held on a quarter replica of the output stage, which carries the load's
+* current at the same density, so vcmc stays on the bias line when the ties open.
+XMRL vrep vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=2
+XMRS vrep vrep rfoot vss sg13_lv_nmos w=2u l=1u ng=1
+XMRF rfoot pd_b vss vss sg13_lv_nmos w=1u l=0.13u
+XMHn vint tie vrep vss sg13_lv_nmos w=2u l=0.5u
+XMHp vint tie_b vrep vdd sg13_lv_pmos w=2u l=0.5u
+
+* DC RETURN
+* Ra returns vcmc to the bias line at DC, and its current trims the pair replica, so the integrator
+* settles where the pair current meets its target.
+XRa vcmc ibias vss rhigh w=0.5u l=147u b=0             ; 400 kOhm
+
+.ends zinda_cmloop
