@@ -1,7 +1,6 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := inverting openloop noise offset wake powerup pd power psrr bias
 DRAWN := zinda_ref zinda_input
 
 PACKAGES := build/python-packages.stamp
@@ -40,8 +39,9 @@ crossings: layout
 	@for bench in bias openloop step; do signoff sim crossings/crossings.toml $$bench || exit 1; done
 	signoff sim signoff/zinda.toml powerup --at tramp=300e-6,1e-3
 
+# Every bench at tt without the mismatch rows. A miss passes only where signoff/pending lists its row.
 typical: layout
-	@for bench in $(BENCHES); do signoff sim signoff/zinda.toml $$bench --corner tt || exit 1; done
+	$(PYTHON) -m zinda.typical --config signoff/zinda.toml --pending signoff/pending
 
 # The datasheet's figures beyond the specification's rows run outside CI (datasheet/results.md).
 # A 200 mV step that does not settle ends its run with an error, so each run's status is not kept.
@@ -71,3 +71,4 @@ clean:
 
 plots: $(PACKAGES)
 	$(PYTHON) -m zinda.plots --run build/signoff/zinda/spec --out doc
+	$(PYTHON) -m zinda.plots_rejection --run build/signoff/zinda/spec --out doc

@@ -15,9 +15,9 @@ xdut vdd 0 inp inn out pd ready zinda
 CL out 0 33p
 Rfb out inn 1k
 
-* The detector latch and the follower loop make the operating point hard to find, so the powered-up
-* state is given as a first guess.
-.nodeset v(ready)={vdd} v(xdut.xbias.charge)={vdd} v(out)={vdd-0.3} v(inn)={vdd-0.3}
+* The detector latch, the follower loop and the pair-current loop make the operating point hard to
+* find, so the powered-up state is given as a first guess.
+.nodeset v(ready)={vdd} v(xdut.xbias.charge)={vdd} v(xdut.xcm.vint)=0.25 v(out)={vdd-0.3} v(inn)={vdd-0.3}
 .options method=gear reltol=1e-4 itl1=500 rshunt=1e15
 .include operating_point.inc
 .control

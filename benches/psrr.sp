@@ -16,12 +16,14 @@ xdut vdd 0 inp inn out pd ready zinda
 CL out 0 33p
 Rfb out inn 1k
 
-* The detector latch and the follower loop make the operating point hard to find, so the powered-up
-* state is given as a first guess.
-.nodeset v(ready)={vdd} v(xdut.xbias.charge)={vdd} v(out)={vdd-0.3} v(inn)={vdd-0.3}
+* The detector latch, the follower loop and the pair-current loop make the operating point hard to
+* find, so the powered-up state is given as a first guess.
+.nodeset v(ready)={vdd} v(xdut.xbias.charge)={vdd} v(xdut.xcm.vint)=0.25 v(out)={vdd-0.3} v(inn)={vdd-0.3}
 .options method=gear itl1=500 rshunt=1e15
 .include operating_point.inc
 .control
+set wr_singlescale
+set wr_vecnames
 let dg1 = 1000*(v(xdut.xin.g1)-v(xdut.ibias))
 let dg2 = 1000*(v(xdut.xin.g2)-v(xdut.ibias))
 echo "dg1_mv = $&dg1"
@@ -32,7 +34,10 @@ ac dec 10 1e-4 1e6
 let rejection = db(v(sup)/v(out))
 meas ac psrr_dc_db find rejection at=1e-3
 meas ac psrr_10khz_db find rejection at=1e4
+meas ac psrr_100khz_db find rejection at=1e5
 echo "psrr_dc_db = $&psrr_dc_db"
 echo "psrr_10khz_db = $&psrr_10khz_db"
+echo "psrr_100khz_db = $&psrr_100khz_db"
+wrdata psrr.txt rejection
 .endc
 .end

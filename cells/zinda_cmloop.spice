@@ -16,8 +16,8 @@ XMT vint vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=2     ; quarter of the reference 
 * OUTPUT STAGE
 * A common-source stage with Miller feedback keeps vint near one gate-source voltage above vss,
 * where both integrator inputs stay saturated, and drives vcmc from rail to rail.
-XCm vcmc cz cap_cmim w=26u l=26u                      ; 1 pF, crossover near 300 kHz at tt
-XRz cz vint vss rhigh w=0.5u l=85u b=0               ; 230 kOhm, zero near 700 kHz for the Ccm path's lag
+XCm vcmc cz cap_cmim w=20u l=20u                      ; 0.6 pF, crossover near 600 kHz, for PSRR+ at 100 kHz
+XRz cz vint vss rhigh w=0.5u l=135u b=0              ; 370 kOhm, zero near 700 kHz for the lag of the Rk path
 XMCS vcmc vint csfoot vss sg13_lv_nmos w=8u l=1u ng=4
 XMCSF csfoot pd_b vss vss sg13_lv_nmos w=4u l=0.13u
 XMCL vcmc vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=8    ; 1 uA load, a copy of the reference mirror

@@ -22,9 +22,9 @@ Vinject fb out dc 0 ac 0
 Iinject 0 fb dc 0 ac 0
 Rfb fb inn 1k
 
-* The detector latch and the follower loop make the operating point hard to find, so the powered-up
-* state is given as a first guess.
-.nodeset v(ready)={vdd} v(xdut.xbias.charge)={vdd} v(out)={vcm} v(inn)={vcm}
+* The detector latch, the follower loop and the pair-current loop make the operating point hard to
+* find, so the powered-up state is given as a first guess.
+.nodeset v(ready)={vdd} v(xdut.xbias.charge)={vdd} v(xdut.xcm.vint)=0.25 v(out)={vcm} v(inn)={vcm}
 .options method=gear itl1=500 rshunt=1e15
 .include ../benches/operating_point.inc
 .control

@@ -27,9 +27,9 @@ xdut_1k vdd_1k 0 inp_1k inn_1k out_1k pd_1k ready_1k zinda
 CL_1k out_1k 0 33p
 Rfb_1k out_1k inn_1k 1k
 
-* The detector latch and the follower loop make the operating point hard to find, so the powered-up
-* state is given as a first guess.
-.nodeset v(ready)={vdd} v(xdut.xbias.charge)={vdd} v(out)={vdd-0.3} v(inn)={vdd-0.3}
+* The detector latch, the follower loop and the pair-current loop make the operating point hard to
+* find, so the powered-up state is given as a first guess.
+.nodeset v(ready)={vdd} v(xdut.xbias.charge)={vdd} v(xdut.xcm.vint)=0.25 v(out)={vdd-0.3} v(inn)={vdd-0.3}
 .nodeset v(ready_1k)={vdd} v(xdut_1k.xbias.charge)={vdd} v(out_1k)={vdd-0.3} v(inn_1k)={vdd-0.3}
 .options method=gear itl1=500 rshunt=1e15
 .include ../benches/operating_point.inc

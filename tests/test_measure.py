@@ -382,6 +382,39 @@ def test_settle_rejects_zero_final():
         settle_time(time, np.zeros(time.size), 0.0, 1e-6)
 
 
+def test_settle_in_window_ignores_record_after_end():
+    tau, start, end = 1e-6, 5e-6, 20e-6
+    time = uneven_time(40e-6, 10e-9, seed=15)
+    record = np.where(time < end + 1e-6, exponential_step(time, 0.2, 0.5, start, tau), 0.1)
+    expected = tau * math.log(0.3 / (0.01 * 0.5))
+    assert settle_time(time, record, 0.5, start, end=end) == pytest.approx(expected, rel=1e-4)
+
+
+def test_settle_rejects_window_that_ends_before_settling():
+    tau, start, end = 5e-6, 5e-6, 20e-6
+    time = uneven_time(80e-6, 10e-9, seed=16)
+    record = exponential_step(time, 0.2, 0.5, start, tau)
+    assert settle_time(time, record, 0.5, start) == pytest.approx(tau * math.log(60), rel=1e-4)
+    with pytest.raises(ValueError, match="window ending at 2e-05 s ends .* outside the band"):
+        settle_time(time, record, 0.5, start, end=end)
+
+
+def test_settle_rejects_window_too_short_after_settling():
+    tau, start = 1e-6, 5e-6
+    settle = tau * math.log(0.3 / (0.01 * 0.5))
+    time = uneven_time(40e-6, 10e-9, seed=17)
+    record = exponential_step(time, 0.2, 0.5, start, tau)
+    with pytest.raises(ValueError, match="after settling"):
+        settle_time(time, record, 0.5, start, end=start + settle + 1e-6)
+
+
+@pytest.mark.parametrize("end", [1e-6, 3e-6, 12e-6])
+def test_settle_rejects_end_outside_record(end):
+    time = uneven_time(10e-6, 10e-9)
+    with pytest.raises(ValueError, match="end .* outside the record"):
+        settle_time(time, np.full(time.size, 0.5), 0.5, 3e-6, end=end)
+
+
 # POST_INVERTING
 
 def write_inverting(folder, gain=1.005, delay=20e-9, second=0.001, name="inverting.txt"):
@@ -573,6 +606,67 @@ def test_post_settle_fails_when_not_settled(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "outside the band" in result.stderr
+
+
+def write_cmstep(folder, tau_up=1e-6, tau_down=2e-6, up=5e-6, down=65e-6):
+    """Follower record stepped from the rest level to the top at `up` and back at `down`, like the cmstep bench."""
+    reference = read_print(
+        CASES / "settle_ref_windows.txt", ["final_settle_us", "final_settle_down_us"]
+    )
+    top, rest = reference["final_settle_us"], reference["final_settle_down_us"]
+    time = uneven_time(125e-6, 10e-9, seed=18)
+    rising = exponential_step(time, rest, top, up, tau_up)
+    falling = exponential_step(time, np.interp(down, time, rising), rest, down, tau_down)
+    write_wrdata(folder / "cmstep.txt", time, {"v(out)": np.where(time < down, rising, falling)})
+    (folder / "settle_ref.txt").write_text((CASES / "settle_ref_windows.txt").read_text())
+    return top, rest
+
+
+CMSTEP = [
+    "--file", "cmstep.txt", "--ref", "settle_ref.txt",
+    "--trace", "v(out)", "--name", "settle_us", "--trace", "v(out)", "--name", "settle_down_us",
+]
+
+
+def test_post_settle_two_windows_on_one_trace(tmp_path):
+    top, rest = write_cmstep(tmp_path)
+    result = run_post("zinda.post_settle", tmp_path, *CMSTEP)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert list(printed) == ["settle_us", "settle_down_us"]
+    assert printed["settle_us"] == pytest.approx(math.log((top - rest) / (0.01 * top)), rel=1e-3)
+    assert printed["settle_down_us"] == pytest.approx(2 * math.log((top - rest) / (0.01 * rest)), rel=1e-3)
+
+
+@pytest.mark.parametrize("slow, name", [({"tau_down": 20e-6}, "settle_down_us"), ({"tau_up": 20e-6}, "settle_us")])
+def test_post_settle_fails_when_a_window_does_not_settle(tmp_path, slow, name):
+    write_cmstep(tmp_path, **slow)
+    result = run_post("zinda.post_settle", tmp_path, *CMSTEP)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert f"{name}: " in result.stderr
+
+
+@pytest.mark.parametrize(
+    "change",
+    [
+        lambda text: text.replace("end_settle_us = 6.5", "end_settle_us = x6.5"),
+        lambda text: text.replace("start_settle_down_us =", "start_settle_down_us"),
+        lambda text: text.replace("end_settle_us", "end_settle_up_us"),
+        lambda text: text + "end_settle_us = 7e-05\n",
+        lambda text: text.replace("start = 5.000000000000e-06\n", ""),
+        lambda text: text.replace("final_settle_down_us", "final_down_us"),
+        lambda text: text.replace("end_settle_us = 6.500000000000e-05", "end_settle_us = 4e-06"),
+        lambda text: text + "Error: print interrupted\n",
+    ],
+)
+def test_post_settle_fails_on_garbled_windows(tmp_path, change):
+    write_cmstep(tmp_path)
+    path = tmp_path / "settle_ref.txt"
+    path.write_text(change(path.read_text()))
+    result = run_post("zinda.post_settle", tmp_path, *CMSTEP)
+    assert result.returncode != 0
+    assert result.stdout == ""
 
 
 def test_post_settle_fails_on_missing_file(tmp_path):

@@ -18,7 +18,7 @@ OUTPUT_SWEEP = (0.25, 0.0125)  # V each side of out's operating point, and step
 READY_CURRENT = 1e-6  # A in the ready probe when ready is high
 OFFSET_SAMPLES = 30
 BIAS_NETS = ["vbn", "vbp", "pd_b", "tie", "tie_b", "ibias", "vrn", "ready"]
-INPUT_NETS = BIAS_NETS + ["ncm"]
+INPUT_NETS = BIAS_NETS + ["ncm", "isns", "vcmc"]
 OUTPUT_NETS = BIAS_NETS
 TONE = 1e5  # Hz, the THD record's
 
@@ -46,7 +46,7 @@ def environment():
 
 
 def top_cell(folder):
-    """The buffer's own wiring of its five blocks, without the includes of their schematics."""
+    """The buffer's own wiring of its six blocks, without the includes of their schematics."""
     lines = [line for line in TOP.read_text().splitlines() if not line.lower().startswith(".include")]
     path = folder / "top.spice"
     path.write_text("\n".join(lines) + "\n")
@@ -195,7 +195,7 @@ def simulate(folder, header, netlist, vdd):
         "input_stage",
         {
             **common,
-            "NODESET": nodeset(follower_log, ["xref", "xbias", "xin", "xs2"], INPUT_NETS),
+            "NODESET": nodeset(follower_log, ["xref", "xbias", "xin", "xcm", "xs2"], INPUT_NETS),
             "O1": point["op_o1"],
             "X2": point["op_x2"],
             "INP": point["op_inp"],

@@ -93,12 +93,13 @@ def thd_pct(t, x, frequency, periods):
     return 100.0 * float(np.sqrt(np.sum(np.abs(amplitudes[2:]) ** 2)) / np.abs(amplitudes[1]))
 
 
-def settle_time(t, v, final, start, band_fraction=0.01, hold=2e-6):
+def settle_time(t, v, final, start, band_fraction=0.01, hold=2e-6, end=None):
     """Time from `start` until `v` enters and stays within band_fraction*|final| of `final`.
 
-    The record is taken as linear between samples. It must end inside the band
-    and extend at least `hold` seconds past the settle point. A record inside
-    the band from `start` on gives 0.
+    The record is taken as linear between samples and judged up to `end`, or
+    to its last sample without one. It must be inside the band there and
+    extend at least `hold` seconds past the settle point. A record inside the
+    band from `start` on gives 0.
     """
     t, v = _record(t, v)
     band = band_fraction * abs(final)
@@ -107,6 +108,14 @@ def settle_time(t, v, final, start, band_fraction=0.01, hold=2e-6):
     if not t[0] <= start < t[-1]:
         raise ValueError(f"start {start:g} s lies outside the record ({t[0]:g} s to {t[-1]:g} s)")
 
+    # WINDOW
+    if end is not None:
+        if not start < end <= t[-1]:
+            raise ValueError(f"end {end:g} s lies outside the record after start ({start:g} s to {t[-1]:g} s)")
+        inside = np.searchsorted(t, end, side="left")
+        t, v = np.append(t[:inside], end), np.append(v[:inside], np.interp(end, t, v))
+    words = "record ends" if end is None else f"window ending at {end:g} s ends"
+
     # RECORD FROM START
     later = np.searchsorted(t, start, side="right")
     times = np.concatenate(([start], t[later:]))
@@ -114,7 +123,7 @@ def settle_time(t, v, final, start, band_fraction=0.01, hold=2e-6):
     outside = np.abs(error) > band
     if outside[-1]:
         raise ValueError(
-            f"record ends {error[-1]:+.3g} from final {final:g}, outside the band of {band:.3g}"
+            f"{words} {error[-1]:+.3g} from final {final:g}, outside the band of {band:.3g}"
         )
 
     # LAST ENTRY INTO THE BAND
@@ -127,7 +136,7 @@ def settle_time(t, v, final, start, band_fraction=0.01, hold=2e-6):
 
     if t[-1] - settled < hold:
         raise ValueError(
-            f"record ends {(t[-1] - settled) * 1e6:.3g} us after settling, "
+            f"{words} {(t[-1] - settled) * 1e6:.3g} us after settling, "
             f"{hold * 1e6:.3g} us needed"
         )
     return settled - start

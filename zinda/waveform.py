@@ -122,11 +122,8 @@ def read_wrdata(path, names, single_scale=None, header=None):
     return scale, {name: values[:, index] for index, name in enumerate(names)}
 
 
-def read_print(path, keys):
-    """Read scalars written by ngspice `print a b > file`, one `a = value` line each.
-
-    Returns a dict of the values for `keys`. Names match without regard to case.
-    """
+def read_print_all(path):
+    """Read every scalar written by ngspice `print a b > file`, keyed by its name in lower case."""
     values = {}
     for number, line in _read_lines(path):
         match = _PRINT_LINE.match(line)
@@ -136,7 +133,15 @@ def read_print(path, keys):
         if name in values:
             raise WaveformError(f"{path}: line {number}: {name} given twice")
         values[name] = _number(path, number, match.group(2))
+    return values
 
+
+def read_print(path, keys):
+    """Read scalars written by ngspice `print a b > file`, one `a = value` line each.
+
+    Returns a dict of the values for `keys`. Names match without regard to case.
+    """
+    values = read_print_all(path)
     missing = [key for key in keys if key.lower() not in values]
     if missing:
         raise WaveformError(f"{path}: missing {' '.join(missing)}")

@@ -9,10 +9,11 @@ Vpd pdsrc 0 0
 Rpd pdsrc pd 1k
 Xready_load vdd ready 0 0 sg13_lv_nmos w=0.5u l=0.5u
 
-* INPUT STAGE WITH ITS BIAS AND THE SECOND STAGE AS LOAD
+* INPUT STAGE WITH ITS BIAS, ITS PAIR-CURRENT LOOP AND THE SECOND STAGE AS LOAD
 xref vdd 0 pd pd_b vbn vbp zinda_ref
 xbias vdd 0 pd vbn vbp pd_b tie tie_b ready ibias vrn zinda_bias
-xin vdd 0 inp inn o1 ncm ibias pd pd_b tie tie_b zinda_input
+xin vdd 0 inp inn o1 ncm ibias pd pd_b tie tie_b isns vcmc zinda_input
+xcm vdd 0 isns vcmc ibias vbp pd pd_b tie tie_b zinda_cmloop
 xs2 vdd 0 o1 ncm x2 pd pd_b zinda_stage2
 
 * o1 and x2 are held at the follower's values, and the current into o1 is sensed as 1 V per uA.

@@ -94,6 +94,10 @@ Run the buffer at the typical corner and print its figures:
 make typical
 ```
 
+It runs every bench of `signoff/zinda.toml` at tt without the mismatch rows, prints each figure and
+row as signoff prints them, and fails on a crash or on a missed or unmeasured row that
+`signoff/pending` does not list.
+
 Run the tests and the whole sign-off, as CI does:
 
 ```
@@ -116,5 +120,5 @@ CI, through `datasheet/datasheet.toml`. Their results are in `datasheet/results.
 (`doc/model_*_tt.png`).
 
 `make sizing` redraws the gm/ID curves (`doc/gmid.png`) from `sizing/`, `make plots` redraws
-`doc/openloop_tt.png` and `doc/wake_tt.png` from the tt runs of the last `signoff run`, and
-`python3 layout/core.py --png doc` redraws the pictures of the drawn cells.
+`doc/openloop_tt.png`, `doc/wake_tt.png` and `doc/cmrr_psrr_tt.png` from the tt runs of the last
+`signoff run`, and `python3 layout/core.py --png doc` redraws the pictures of the drawn cells.
