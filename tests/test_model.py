@@ -264,6 +264,18 @@ def test_noise_recovers_the_gate_resistor_term(order):
     assert noise.density(1e6) == pytest.approx(truth.density(1e6), rel=0.01)
 
 
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_noise_recovers_the_loop_term(order):
+    # The same spectrum with a 70 nV plateau of the loop's resistors that rolls off at 600 kHz
+    frequency = np.logspace(1, 7, 121)
+    truth = Noise(18e-9**2, 90e3, 5e-6**2, 420.0, 70e-9**2, 600e3)
+    noise = fit_noise(arranged(frequency, order), arranged(truth.density(frequency), order), gate=True)
+    assert noise.loop == pytest.approx(truth.loop, rel=0.05)
+    assert noise.loop_corner == pytest.approx(truth.loop_corner, rel=0.05)
+    assert noise.density(1e6) == pytest.approx(truth.density(1e6), rel=0.01)
+    assert noise.density(1e5) == pytest.approx(truth.density(1e5), rel=0.01)
+
+
 # CLOSED LOOP
 
 def test_closed_loop_gain_from_transfer():

@@ -331,20 +331,29 @@ def fit_static(x, y, x0, order=7, span=None):
 
 @dataclass
 class Noise:
-    """Input-referred S(f) = white * (1 + corner/f) + gate / (1 + (f/gate_corner)^2), in V^2/Hz.
+    """Input-referred S(f) = white * (1 + corner/f) + gate / (1 + (f/gate_corner)^2)
+    + loop / (1 + (f/loop_corner)^2), in V^2/Hz.
 
-    The last term is the thermal noise of the floating gates' resistors, low-passed by the input
-    capacitors, which stands above the pair's own noise below some 100 kHz.
+    The gate term is the thermal noise of the floating gates' resistors, low-passed by the input
+    capacitors, which stands above the pair's own noise below some 100 kHz. The loop term is the
+    noise that the pair-current loop's resistors Rk put on each gate through Ccm. It is flat from
+    the gate resistors' corner up to where Ccm floats with its gate, near 1 MHz.
     """
 
     white: float
     corner: float
     gate: float = 0.0
     gate_corner: float = 1.0
+    loop: float = 0.0
+    loop_corner: float = 1.0
 
     def power(self, frequency):
         frequency = np.asarray(frequency, dtype=float)
-        return self.white * (1.0 + self.corner / frequency) + self.gate / (1.0 + (frequency / self.gate_corner) ** 2)
+        return (
+            self.white * (1.0 + self.corner / frequency)
+            + self.gate / (1.0 + (frequency / self.gate_corner) ** 2)
+            + self.loop / (1.0 + (frequency / self.loop_corner) ** 2)
+        )
 
     def density(self, frequency):
         return np.sqrt(self.power(frequency))
@@ -368,7 +377,7 @@ def _log_fit(frequency, density, start, model):
 
 
 def fit_noise(frequency, density, gate=False):
-    """Fit white and corner, and with `gate` the resistor term, to a density in V/rtHz by least squares on log density."""
+    """Fit white and corner, and with `gate` the resistor and loop terms, to a density in V/rtHz by least squares on log density."""
     frequency, density = _noise_checked(frequency, density)
     power = density**2
 
@@ -382,20 +391,39 @@ def fit_noise(frequency, density, gate=False):
         white, corner = _log_fit(frequency, density, [white, corner], lambda p: p[0] * (1.0 + p[1] / frequency))
         return Noise(float(white), float(corner))
 
-    # RESISTOR TERM
-    # The start takes the floor as white with its corner at the lowest frequency, and the plateau
-    # and its corner from where the excess falls to half.
+    # RESISTOR AND LOOP TERMS
+    # The start takes the floor as white with its corner at the lowest frequency, and the resistor
+    # plateau and its corner from where the excess falls to half. The loop's plateau hides under the
+    # resistor term, so its start is tried at each decade above that corner, with the excess a
+    # decade below as its height, and the fit with the least residual is kept.
     white = power.min()
     excess = np.maximum(power - white, white * 1e-3)
     middle = min(int(np.argmax(excess < 0.5 * excess.max())), frequency.size - 1)
-    start = [white, frequency[0], excess.max(), frequency[middle]]
-    fitted = _log_fit(
-        frequency,
-        density,
-        start,
-        lambda p: p[0] * (1.0 + p[1] / frequency) + p[2] / (1.0 + (frequency / p[3]) ** 2),
-    )
-    return Noise(*(float(value) for value in fitted))
+
+    def model(p):
+        return (
+            p[0] * (1.0 + p[1] / frequency)
+            + p[2] / (1.0 + (frequency / p[3]) ** 2)
+            + p[4] / (1.0 + (frequency / p[5]) ** 2)
+        )
+
+    best = None
+    for decades in range(1, 6):
+        loop_corner = frequency[middle] * 10.0**decades
+        if loop_corner > frequency[-1]:
+            break
+        below = int(np.searchsorted(frequency, loop_corner / 10.0))
+        start = [white, frequency[0], excess.max(), frequency[middle], excess[below], loop_corner]
+        fitted = _log_fit(frequency, density, start, model)
+        residual = float(np.sum((0.5 * np.log(model(fitted)) - np.log(density)) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, fitted)
+    if best is None:
+        raise ValueError("the spectrum ends within a decade of the resistor term's corner")
+    white, corner, gate, gate_corner, loop, loop_corner = (float(value) for value in best[1])
+    if gate_corner > loop_corner:
+        gate, gate_corner, loop, loop_corner = loop, loop_corner, gate, gate_corner
+    return Noise(white, corner, gate, gate_corner, loop, loop_corner)
 
 
 # OUTPUT STAGE
@@ -606,6 +634,8 @@ class Buffer:
             "noise_corner_hz": None if self.noise is None else self.noise.corner,
             "noise_gate_v2_hz": None if self.noise is None else self.noise.gate,
             "noise_gate_corner_hz": None if self.noise is None else self.noise.gate_corner,
+            "noise_loop_v2_hz": None if self.noise is None else self.noise.loop,
+            "noise_loop_corner_hz": None if self.noise is None else self.noise.loop_corner,
             "offset_v": self.offset,
             "offset_sigma_v": self.offset_sigma,
             "pair": self.pair.to_dict(),
