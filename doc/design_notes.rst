@@ -358,3 +358,108 @@ The tt 300 us case has no settling time, so the target ends with an error. At fa
 sit 3.2 and 4.0 mV apart when ``ready`` rises on these ramps, against 0.04 mV on a 100 us ramp.
 Both follow from the ramp sense, which holds ``ready`` only above about 7.5 mV/us, and wait for the
 pair-current loop named under slow supply ramps.
+
+Pair-current loop
+-----------------
+
+The loop holds the pair's summed current against common mode and supply in band. M3s, one finger
+of M3, senses the summed current from ``ncm``. ``zinda_cmloop`` turns the sense current round twice
+(a PMOS diode, a 1:12 copy and an NMOS mirror), so it sinks from the integrator node ``vint``
+against a target, a quarter copy of the reference's PMOS mirror. ``vint`` drives a common-source
+stage with a Miller capacitor of 0.6 pF and a 370 kOhm zero resistor, whose output ``vcmc`` moves
+both floating gates through Ccm1 and Ccm2 (eight units each, twice Cin). A 400 kOhm resistor Ra
+returns ``vcmc`` to the bias line, and its current trims MR, so at DC the loop settles where the pair
+current meets its target and ``vcmc`` stays within 100 mV of the bias line. While ``tie`` is high
+``vcmc`` is tied to the bias line with the gates and ``vint`` to a quarter replica of the output
+stage. The figures below are from ``signoff sim signoff/zinda.toml BENCH`` at the corner named, on
+the schematic unless stated. Building it met these failures.
+
+- Ccm attenuated the signal. With both arrays on one low-impedance ``vcmc``, the node is an AC ground
+  for the differential signal, and the gate attenuation fell from about 0.75 to 0.3. The unity-gain
+  frequency fell from 3.40 to 1.99 MHz at slow_cold. Scaling Cc1 to bring it back (34 to 36 um
+  sides) cut the phase margin at fast_hot to 32 to 37 deg. A 100 pF capacitor on ``vcmc`` in a
+  trial run gave back 9 deg, so part of the loss was ``vcmc`` coupling g2 into g1 near the
+  unity-gain frequency. Each array now returns to ``vcmc`` through its own Rk of 50 kOhm, so near the
+  unity-gain frequency Ccm floats with its gate. The follower's loop then had 4.16, 3.63 and
+  4.85 MHz with 65.6, 70.2 and 60.5 deg at tt, slow_cold and fast_hot, against 4.47, 3.40 and
+  5.89 MHz with 60.6, 65.0 and 52.6 deg without the loop. Rk of 100 kOhm gave 2 to 5 deg less.
+- Rk costs noise. Its thermal noise reaches each gate through Ccm, uncorrelated between the two
+  sides. The input noise at 1 MHz rose from about 20 to 34 to 48 nV/rtHz with the core extracted,
+  and a plateau near 75 nV/rtHz stands from 100 to 300 kHz at tt. The model carries it as a term of
+  its own (see below).
+- The first loop integrated the error on ``vcmc`` itself. A 0.2 V step lifted both gates and
+  ``vcmc`` together through Cin and Ccm, the loop had to undo that first, and the step back down
+  ended in a relaxation oscillation. ``vcmc`` is now driven by a low-impedance stage.
+- A source follower as that stage put ``vint`` one gate-source voltage above ``vcmc``, so the sense
+  copy had 0.1 V across it at tt and the loop gain at 10 kHz was 1.7 instead of about 30. The
+  target mirror's drain, 0.3 V above its diode, also read 19 to 27% high. The common-source stage
+  keeps ``vint`` near 0.2 to 0.3 V, where both integrator inputs sit at their diodes' level.
+- Resistive coupling of the gates to ``vcmc`` (500 kOhm each, no Ccm) needed no range, but it
+  raised the quasi-floating-gate corner to 80 kHz, and the gain error at 100 kHz rose to 0.99% (tt)
+  and 1.09% (fast_hot) against at most 1%. Not kept.
+- With a 1:10 sense copy the loop held the pair 15% below the current that MR alone gives, and the
+  unity-gain frequency at slow_cold fell to 3.22 MHz. The 1:12 copy matches MR at tt. At slow_cold
+  the loop raises the pair current by about a quarter and at fast_hot lowers it, which narrows the
+  spread of the unity-gain frequency. ``vcmc`` rests 93 mV below the bias line at slow_cold, 10 mV
+  below at tt and 46 mV above at fast_hot.
+- With a 1 pF Miller capacitor (crossover near 380 kHz) PSRR+ at 100 kHz was 25.8, 23.8 and 28.0 dB
+  at tt, slow_cold and fast_hot, against at least 26 dB. At 0.6 pF with the zero resistor raised to
+  370 kOhm the loop crosses over near 600 kHz with 65 to 74 deg. PSRR+ at 10 kHz fell by about
+  2 dB with the faster loop, because that frequency sits near a cancellation of two paths in the
+  supply response (the curve dips to 54.9 dB at 3 kHz at tt).
+- Operating points. First guesses for ``vcmc`` and ``isns`` in the benches' nodesets made the
+  inverting bench miss every operating point at slow_cold, so only ``vint`` is guessed. In the
+  powerup bench, whose supply is a ramp, ngspice's fallback ended with the supply near zero, where
+  the search's test of ``ready`` against v(vdd) passed, and the output's final value read 0.6 mV at
+  slow_cold with the core extracted. The search now checks the supply against its parameter. The
+  step and cmstep benches found their operating point at another input level than the transient
+  starts from, and at slow_cold the transient's own point missed. Both now find it at the starting
+  level and stop with an error when the transient starts elsewhere.
+
+The 0.2 V step up settles in 0.67 to 2.7 us with the core extracted. The step back down does not
+settle, and it forward-biases the inn well by 0.75 to 0.78 V. The pair's current surges before the
+loop can act (about 0.5 us), o1 and o2 run to vdd while ``ncm`` follows them only through R1 and R2,
+stage 2 drives x2 high, and MNO, its gate kicked up through CAB, pulls out to vss within 0.1 us. The
+output then overshoots to vdd, g2 rises above the bias line, and its gate resistor, whose conduction
+grows exponentially with that excursion, leaves a differential charge on the gates. These were
+tried, each alone, and none settled the down step:
+
+- Anti-parallel diodes across the ``ncm`` filter's resistor. A diode-connected NMOS of 4 x 0.5 um
+  carries 1.3 nA at 0.15 V at slow_cold, and the step was unchanged at tt.
+- M5b's gate straight on ``ncm``. ``ncm`` itself lags o1 and o2, and the output still fell to vss.
+- A diode clamp of gn to ``vrn`` in a trial netlist. The output still fell to vss.
+- A ``vcmc`` stage eight times stronger, in a review run. The output still sat at vss for 0.4 to
+  0.6 us.
+
+The down step and the well's forward bias stay open for the output stage under large signals.
+
+Slow supply ramps with the loop
+-------------------------------
+
+With the loop in place the powerup bench settles on 300 us and 1 ms ramps at tt, on 300 us at
+slow_cold and on 1 ms at fast_hot. On a 1 ms ramp at slow_cold ``ready`` rises at 72% of the final
+supply, and on a 300 us ramp at fast_hot 150 us before the ramp ends, because the ramp sense holds
+``ready`` only above about 7.5 mV/us. The follower is not regulating when the ties open, and the gates
+store 18 to 32 mV of difference, which the loop cannot remove. The output is 68 mV (slow_cold,
+1 ms) and 12 mV (fast_hot, 300 us) off 40 us after the ramp, with the core extracted. Two stronger
+ramp senses were tried on the schematic:
+
+1. The sense mirror four times larger and the hold current halved. ``ready`` never rose on any
+   ramp at any corner, so the sense holds ``ready`` after the ramp as well.
+2. The sense mirror twice as large and the hold current halved. The 1 ms ramp at slow_cold settled
+   (7.3 us after its end), but on 1 us and 100 us ramps ``ready`` did not rise within 40 us, the
+   300 us ramps settled only after 32 to 34 us, and the 1 ms ramp at tt ended 10 mV off.
+
+Neither was kept, and the row stays open.
+
+The model's noise with the loop
+-------------------------------
+
+With Rk in place the model's noise at 1 MHz read 23% (tt) to 28% (fast_hot) below the transistors'.
+The input stage's own spectrum still matched the buffer's at 1 MHz (41.0 nV/rtHz both at tt), but
+the loop's plateau up to about 600 kHz does not fit white, 1/f and the gate resistors' term, and the
+fit pushed a 1/f corner to near 1 MHz. The noise model now carries a fourth term for the loop,
+flat up to its own corner, and the fit tries the loop's starting corner at each decade above the
+gate resistors' corner and keeps the best. The error is 1.8%, 0.8% and 0.2% at tt, slow_cold and
+fast_hot (``signoff sim signoff/zinda.toml model``, core extracted).
+

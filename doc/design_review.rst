@@ -157,6 +157,86 @@ Repairs from the review of the first landing
      - None. The pair-current loop that fixes ``cm_step`` is to fix this too.
      - ``make crossings``: powerup at 300 us and 1 ms ramps (design notes, crossings).
 
+Review of the pair-current loop
+-------------------------------
+
+The loop was planned with five findings from a review of the plan (L1 to L5). The built loop then
+went to a second review, by a reviewer with no part in it, who worked the corners, the steps, the
+wake-up and the slow ramps through the cells and ran the benches on the schematic. Figures are with
+zinda_ref and zinda_input extracted, from ``signoff run signoff/zinda.toml``, unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 12 30 30
+
+   * - Finding
+     - Failing case
+     - Status
+     - Fix
+     - Covering run and figure
+   * - L1. ``vcmc`` cannot swing far enough at slow_cold
+     - With Ccm equal to Cin a 0.2 V step needs 0.33 V of ``vcmc`` one way and 0.30 V the other,
+       and a finite-gain loop with a 5% ratio error moves the rest level by 0.12 V.
+     - fixed
+     - Ccm is twice Cin (eight units a side). The loop's DC is taken out through Ra into MR's
+       current, so the rest level moves only by Ra times the trim.
+     - cmstep prints the swing: ``vcmc`` falls 0.15 V for the up step at slow_cold, from a rest
+       93 mV below the bias line. The largest up step that settles at slow_cold is 0.2 V; 0.25 V
+       leaves 8.3 mV against a 7 mV band (review run, schematic).
+   * - L2. A step down starves stage 2 of its common-mode rejection
+     - At slow_cold the pair current rises some 140 times before the loop acts, and out falls to
+       vss.
+     - open, listed
+     - Not built. Diodes across the ``ncm`` filter conduct 1.3 nA at 0.15 V at slow_cold, and M5b
+       on ``ncm`` unfiltered did not help, because ``ncm`` itself lags o1 and o2 through R1 and R2.
+       A gn clamp alone did not help either (design notes, pair-current loop).
+     - cmstep_down (own row ``cm_step_down``) does not settle; cmstep (own row ``well_forward``)
+       prints 0.75 to 0.78 V.
+   * - L3. Ccm loads the bias line at wake-up
+     - A clamped ``vcmc`` would add 2 x 7 pF to what ``ibias`` pulls down from vdd.
+     - fixed
+     - ``vcmc`` is tied to the bias line with the gates in power-down and while ``tie`` is high.
+     - wake 6.2 to 10.0 us; at ``ready`` ``vcmc`` sits 2 mV from the bias line (review run).
+   * - L4. The loop winds up while the ties are closed
+     - An integrator with no authority runs to a rail behind the clamp.
+     - fixed
+     - While ``tie`` is high ``vint`` is tied to a quarter replica of the output stage carrying its
+       load current.
+     - at ``ready``, ``vint`` sits 0.1 mV from the replica (review run); wake and powerup rows met.
+   * - L5. The wake dip is not an excursion of gn
+     - After pd falls MNO sinks its full current while x2 is still high, and out falls to vss.
+     - open, next work
+     - Not built; it belongs to the output stage under large signals.
+     - wake prints ``dip_mv``: 363 to 478 mV, the inn well forward-biased 0.75 to 0.85 V for
+       about 3 us (review run).
+   * - Ccm on one stiff ``vcmc`` attenuates the signal
+     - The plan held the unity-gain frequency by scaling Cc1 with the gate attenuation. With Cc1 at
+       1.75 to 2 pF the phase margin at fast_hot fell to 32 to 37 deg (schematic).
+     - fixed
+     - Each Ccm array returns to ``vcmc`` through its own Rk of 50 kOhm, so Ccm floats with its gate
+       near the unity-gain frequency. Cc1 keeps 2.9 pF. The cost is noise (see the next row).
+     - openloop: unity-gain frequency of 20 samples at least 3.33 MHz (slow_cold, schematic), phase
+       margin of 20 samples at least 57 deg (fast_hot).
+   * - Rk noise
+     - Rk's thermal noise reaches each gate through Ccm, uncorrelated between the sides.
+     - accepted
+     - None; it stays under the noise row. The model carries it as a term of its own.
+     - noise: 34 to 48 nV/rtHz at 1 MHz against at most 70; model noise error at most 1.8%.
+   * - Slow supply ramps open the ties mid-ramp
+     - On a 1 ms ramp at slow_cold ``ready`` rises at 72% of the supply, and the gates store
+       18 mV of difference, which the loop cannot remove.
+     - open, listed
+     - Two stronger ramp senses tried, not kept (design notes, slow supply ramps with the loop).
+     - powerup (own row ``powerup_slow``): 68 mV off at slow_cold, 1 ms, and 12 mV off at fast_hot,
+       300 us, 40 us after the ramp.
+   * - Gate excursions discharge one gate through its resistor
+     - When a gate rises above the bias line, its gate resistor conducts exponentially more, so an
+       asymmetric excursion leaves a differential charge.
+     - open, listed
+     - None yet; a bound on the gate excursion or symmetric gate resistors was proposed. It limits
+       the down step and steps larger than 0.2 V.
+     - cmstep: the up step leaves 1.3 mV at the gates at slow_cold, inside the band.
+
 The drawn core, the model and the planted faults
 ------------------------------------------------
 

@@ -15,10 +15,17 @@ bias-ready detector that defines the wake-up.
       └─ well M1 ─┼── o1 ───► zinda_stage2 ── x2 ──┬──────────► MPO gate ──┐
  inn ─┬─ Cin ─ g2 ┤   (R1, ncm, R2‖CR2, o2)         └─ CAB ─ gn ─► MNO gate ──┴── out (33 pF)
       └─ well M2 ─┘                                   zinda_output   Cc2 + Rz2 (out → x2)
-         zinda_input
+         zinda_input          g1, g2 ── Ccm, Rk ── vcmc ◄── zinda_cmloop ◄── isns (M3s on ncm)
 ```
 
-The five blocks are hand-written ngspice subcircuits in `cells/`, and `cells/zinda.spice` only
+A pair-current loop holds the tail-less pair's summed current against common mode and supply in
+band. M3s, a copy of the loads, senses the summed current on `ncm`. `zinda_cmloop` compares it with
+a copy of the reference and moves both floating gates together through Ccm1 and Ccm2 (twice Cin),
+each returned to `vcmc` through its own 50 kOhm Rk so that the loop stays out of the signal path
+near the unity-gain frequency. The loop carries no DC into a floating gate. At DC its output
+returns to the bias line through a resistor whose current trims the pair's replica.
+
+The six blocks are hand-written ngspice subcircuits in `cells/`, and `cells/zinda.spice` only
 wires them. A Python model (`zinda/model.py`) holds the open-loop transfer function, offset,
 noise and the static nonlinearities of the pair and the output stage, and the `model` bench fits
 it at each corner from simulations of the blocks. Every device is an sg13_lv transistor, an rppd or rhigh resistor or a cap_cmim
@@ -38,41 +45,49 @@ the design review are in `doc/`.
 ## Results
 
 Every figure below is from the transistors with `zinda_input` and `zinda_ref` extracted from their
-layout and the other three blocks from their schematics (source "extracted core"), except the two
-rows of the Python model, which is fitted at each corner from simulations of the same blocks. Each
-comes from `signoff sim signoff/zinda.toml BENCH --corner CORNER`, one bench and corner at a time, at tt
-(0.8 V, 27 C), slow_cold (ss, 0.75 V, -20 C, passives wcs) and fast_hot (ff, 0.95 V, 85 C,
-passives bcs). Mismatch rows use signoff's fixed seeds. The worst corner is given.
+layout and the other four blocks from their schematics (source "extracted core"), except the two
+rows of the Python model, which is fitted at each corner from simulations of the same blocks. All
+come from one `signoff run signoff/zinda.toml`, whose benches run at tt (0.8 V, 27 C), slow_cold
+(ss, 0.75 V, -20 C, passives wcs) and fast_hot (ff, 0.95 V, 85 C, passives bcs). Mismatch rows use
+signoff's fixed seeds. The worst corner is given.
 
 | Figure | Specification | Result | Worst at | Source | Bench |
 |---|---|---|---|---|---|
-| Gain error, inverting at -1, 400 mVpp at 100 kHz | at most 1% | 0.32% | slow_cold | extracted core | inverting |
+| Gain error, inverting at -1, 400 mVpp at 100 kHz | at most 1% | 0.23% | fast_hot | extracted core | inverting |
 | DC open-loop gain | at least 60 dB | 67.0 dB | fast_hot | extracted core | openloop |
-| Unity-gain bandwidth into 33 pF | at least 3 MHz | 3.30 MHz | slow_cold | extracted core | openloop |
-| Unity-gain bandwidth, 20 mismatch samples | at least 3 MHz | 3.12 MHz | slow_cold | extracted core | openloop |
-| Phase margin | at least 45 deg | 50.0 deg | fast_hot | extracted core | openloop |
-| Phase margin, 20 mismatch samples | at least 45 deg | 48.4 deg | fast_hot | extracted core | openloop |
-| Input noise at 1 MHz | at most 70 nV/rtHz | 20.5 nV/rtHz | slow_cold | extracted core | noise |
-| Offset sigma, 30 mismatch samples | at most 4 mV | 3.86 mV | slow_cold | extracted core | offset |
-| Wake-up to 1% as a follower | at most 20 us | 11.8 us | slow_cold | extracted core | wake |
-| Power-up to 1%, 1 us and 100 us ramps | at most 20 us | 9.6 us | slow_cold, 1 us | extracted core | powerup |
-| Reference start-up to 1% | at most 20 us | 7.8 us | slow_cold, 100 us | extracted core | powerup |
-| Power-down current at 0.95 V, ff, 85 C | at most 0.5 uA | 0.19 uA | fast_hot | extracted core | pd |
-| Quiescent power at 0.8 V, tt | at most 130 uW | 119 uW | tt | extracted core | power |
-| DC PSRR+ (stretch) | at least 30 dB | 63 dB | slow_cold | extracted core | psrr |
-| Gain margin (own row) | at least 10 dB | 7.7 dB, 7.2 dB worst sample | fast_hot | extracted core | openloop |
-| Overshoot of a 10 mV follower step (own row) | at most 25% | 49% | fast_hot | extracted core | step |
-| Model noise at 1 MHz against .noise | at most 15% | 6.2% | slow_cold | model against extracted core | model |
-| THD on the model, inverting at -1, 400 mVpp at 100 kHz (stretch) | at most 0.3% | 0.015% | slow_cold | model | model |
+| Unity-gain bandwidth into 33 pF | at least 3 MHz | 3.42 MHz | slow_cold | extracted core | openloop |
+| Unity-gain bandwidth, 20 mismatch samples | at least 3 MHz | 3.21 MHz | slow_cold | extracted core | openloop |
+| Phase margin | at least 45 deg | 57.5 deg | fast_hot | extracted core | openloop |
+| Phase margin, 20 mismatch samples | at least 45 deg | 56.6 deg | fast_hot | extracted core | openloop |
+| Input noise at 1 MHz | at most 70 nV/rtHz | 47.5 nV/rtHz | fast_hot | extracted core | noise |
+| Offset sigma, 30 mismatch samples | at most 4 mV | 3.43 mV | slow_cold | extracted core | offset |
+| Wake-up to 1% as a follower | at most 20 us | 10.0 us | slow_cold | extracted core | wake |
+| Power-up to 1%, 1 us and 100 us ramps | at most 20 us | 9.5 us | fast_hot, 1 us | extracted core | powerup |
+| Reference start-up to 1% | at most 20 us | 6.6 us | tt, 100 us | extracted core | powerup |
+| Power-down current at 0.95 V, ff, 85 C | at most 0.5 uA | 0.20 uA | fast_hot | extracted core | pd |
+| Quiescent power at 0.8 V, tt | at most 130 uW | 123 uW | tt | extracted core | power |
+| DC PSRR+ (stretch) | at least 30 dB | 67.1 dB | fast_hot | extracted core | psrr |
+| Model noise at 1 MHz against .noise | at most 15% | 1.8% | tt | model against extracted core | model |
+| THD on the model, inverting at -1, 400 mVpp at 100 kHz (stretch) | at most 0.3% | 0.046% | slow_cold | model | model |
+| Common-mode step of 0.2 V up to 1% (own row) | at most 20 us | 2.7 us | slow_cold | extracted core | cmstep |
+| CMRR at DC / 10 kHz / 100 kHz (own rows) | at least 60 / 55 / 26 dB | 67.3 / 61.9 / 33.4 dB | fast_hot / slow_cold / slow_cold | extracted core | cmrr |
+| PSRR+ at 10 kHz / 100 kHz (own rows) | at least 55 / 26 dB | 61.2 / 27.3 dB | slow_cold | extracted core | psrr |
+| Pair-current loop, phase and gain margin (own rows) | at least 60 deg, 10 dB | 65.2 deg, 16.9 dB | fast_hot, slow_cold | extracted core | cmloop |
+| Pair-current loop, 20 mismatch samples (own rows) | at least 60 deg, 10 dB | 64.5 deg, 16.2 dB | fast_hot, slow_cold | extracted core | cmloop |
+| Common-mode step of 0.2 V back down to 1% (own row) | at most 20 us | none: 26 mV off 60 us after | slow_cold | extracted core | cmstep_down |
+| Forward bias of an input well during the steps (own row) | at most 400 mV | 781 mV | tt | extracted core | cmstep |
+| Power-up to 1%, 300 us and 1 ms ramps (own row) | at most 20 us | none: 68 mV off at 1 ms | slow_cold | extracted core | powerup |
+| Gain margin (own row) | at least 10 dB | 9.6 dB, 8.4 dB worst sample | fast_hot, slow_cold | extracted core | openloop |
+| Overshoot of a 10 mV follower step (own row) | at most 25% | 39% | fast_hot | extracted core | step |
 
 The drawn cells pass the kit's KLayout DRC, netgen LVS and their locked rows in their own
 configurations (`signoff/zinda_ref.toml`, `signoff/zinda_input.toml`), Magic's DRC (`make
 drc-magic`) and our own measurement of LU.b and the wide-metal spacings (`make rules`).
 
-Not met, and listed in `signoff/pending` with their figures: the own rows for the gain margin and
-the step overshoot (three recorded attempts, see the design notes) and the own row `cm_step` (the
-floating gates hold a common-mode step and the pair current collapses for milliseconds). After pd
-falls the output dips by up to 0.71 V for about 2.5 us before it settles; the datasheet states it.
+Not met, and listed in `signoff/pending` with their figures: the step back down and the forward
+bias of the input well that it causes, the slow supply ramps, and the own rows for the gain margin
+and the step overshoot (three recorded attempts, see the design notes). After pd falls the output
+dips by up to 0.48 V for about 3 us before it settles; the datasheet states it.
 
 ## Use
 
