@@ -313,6 +313,7 @@ of 55.8 dB (66.0 dB on the design), a systematic offset of 19.2 mV (0.28 mV) and
 Crossings
 ---------
 
+These runs were made before the pair-current loop was added and have not been repeated with it.
 ``make crossings`` ran each block's shortest bench once at the crossings that the specification's
 ranges allow, with the core extracted: ``bias`` for the reference and the bias block, ``openloop``
 and ``step`` for the signal path (nominal devices, no mismatch). Every block works at every

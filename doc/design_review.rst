@@ -93,10 +93,11 @@ Cases from the second review
    * - 1. Common-mode step starves the pair
      - A follower stepped from VDD-0.3 V to VDD-0.1 V lifts the gates with the input, and the pair
        current collapses until the gate resistors recover.
-     - open, listed
-     - None yet. The loop that holds the pair current against common mode is later work.
-     - cmstep (own row ``cm_step``): the pair falls from 5.6 to 0.10 uA at tt, and the output is
-       still 41 mV (tt), 33 mV (slow_cold) and 29 mV (fast_hot) off 55 us after the step.
+     - fixed
+     - The pair-current loop (review of the pair-current loop, below).
+     - cmstep (own row ``cm_step``): before the loop the pair fell from 5.6 to 0.10 uA at tt, and
+       the output was still 41 mV (tt), 33 mV (slow_cold) and 29 mV (fast_hot) off 55 us after the
+       step. With the loop it settles in 0.67 us (tt), 2.7 us (slow_cold) and 0.76 us (fast_hot).
    * - 2. Load area puts the ncm pole below the unity-gain frequency
      - Loads of 300 um² put 5 pF on ncm, a pole near 1.4 MHz.
      - already handled
@@ -141,21 +142,23 @@ Repairs from the review of the first landing
        Shorter or narrower loads reached 10 dB but broke the offset row (design notes, gain
        margin).
      - openloop (own rows ``gain_margin`` and ``gain_margin_mismatch``): 7.7 dB at fast_hot, 7.2 dB
-       worst sample. step (own row ``step_overshoot``): 49% at fast_hot, 29% at tt, 24% at
-       slow_cold.
+       worst sample before the pair-current loop; 9.6 dB (fast_hot) and 8.4 dB worst sample
+       (slow_cold) with it. step (own row ``step_overshoot``): 49% at fast_hot before the loop, 39%
+       with it.
    * - Wake dip
      - After pd falls, out fell to about 0 V for about 2.5 us before rising.
      - stated
      - Two sink-enable circuits were tried and not kept (design notes, output dip). The dip is
        stated in the datasheet.
-     - wake prints ``dip_mv``: 374 mV (tt), 709 mV (slow_cold), 439 mV (fast_hot). The wake row is
-       met, 7.1 to 11.8 us.
+     - wake prints ``dip_mv``: 374 mV (tt), 709 mV (slow_cold), 439 mV (fast_hot) before the
+       pair-current loop, 363 to 478 mV with it. The wake row is met, 6.2 to 10.0 us.
    * - Slow supply ramps
      - On a 300 us ramp ``ready`` rose long before the ramp ended, and the output kept a
        common-mode error for milliseconds.
-     - recorded
-     - None. The pair-current loop that fixes ``cm_step`` is to fix this too.
-     - ``make crossings``: powerup at 300 us and 1 ms ramps (design notes, crossings).
+     - open, listed
+     - The pair-current loop settles the 300 us ramp at tt, but not the 1 ms ramp at slow_cold or
+       the 300 us ramp at fast_hot (review of the pair-current loop, below).
+     - powerup (own row ``powerup_slow``).
 
 Review of the pair-current loop
 -------------------------------
@@ -266,10 +269,13 @@ The drawn core, the model and the planted faults
      - the dc_gain row fails, and the model fitted from the faulted blocks drops its DC gain with it
      - fault in ``signoff/zinda.toml``; the model bench on the faulted copy (design notes, the
        Python model)
+   * - Planted circuit fault: the loop's Miller capacitor returned to vss
+     - the cmloop_pm row fails, 33 to 36 deg against at least 60
+     - fault in ``signoff/zinda.toml``
    * - The model's noise against the transistors' .noise at 1 MHz
-     - 5.2% (tt), 6.2% (slow_cold), 4.4% (fast_hot), against at most 15%
+     - 1.8% (tt), 0.8% (slow_cold), 0.2% (fast_hot), against at most 15%
      - ``signoff sim signoff/zinda.toml model --corner CORNER``
    * - THD on the model, inverting at -1, 400 mVpp at 100 kHz (stretch)
-     - 0.0097% (tt), 0.015% (slow_cold), 0.011% (fast_hot); the transistors give 0.040%, 0.083% and
-       0.023% in the same run
+     - 0.032% (tt), 0.046% (slow_cold), 0.018% (fast_hot); the transistors give 0.067%, 0.113% and
+       0.036% in the same run
      - ``signoff sim signoff/zinda.toml model --corner CORNER``

@@ -125,7 +125,7 @@ Only a last line of `SIGNOFF PASS` is signed off. Until every row is met, `signo
 
 `make crossings` runs the bias, loop and step benches at the crossings of the specification's
 ranges (`crossings/crossings.toml`) and the power-up bench on 300 us and 1 ms ramps, outside CI.
-The results are in the design notes.
+The results in the design notes are from before the pair-current loop.
 
 `make datasheet` runs the benches of the datasheet's figures without a limit (output swing, input
 range, input bias current, slew and settling, PSRR+ against frequency) at the three corners, outside

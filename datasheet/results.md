@@ -3,8 +3,9 @@
 These are the figures that an integrator asks for first and that the specification does not hold to
 a limit: output swing, input common-mode range, input bias current, slew and settling, and PSRR+
 against frequency. Every figure is from the transistors with `zinda_input` and `zinda_ref` extracted
-from their layout and the bias block, stage 2 and the output stage from their schematics (source
-"extracted core"). The benches are plain ngspice decks in `datasheet/` and run through
+from their layout and the bias block, the pair-current loop, stage 2 and the output stage from
+their schematics (source "extracted core"). The tables are from `make datasheet` on the design with
+the pair-current loop. The benches are plain ngspice decks in `datasheet/` and run through
 `datasheet/datasheet.toml`, a configuration of kind models with no rows, so nothing here gates CI.
 
 Each figure was taken with one bench at one corner per command:
@@ -39,12 +40,15 @@ sides and interpolates where the gain leaves the band.
 
 | Figure | tt | slow_cold | fast_hot | Unit |
 |---|---|---|---|---|
-| swing_high_33p_v | 0.725 | 0.684 | 0.862 | V |
-| swing_low_33p_v | 0.056 | 0.049 | 0.076 | V |
-| swing_high_10k_v | 0.718 | 0.677 | 0.857 | V |
-| swing_low_10k_v | 0.081 | 0.071 | 0.105 | V |
-| Top headroom, 10 kOhm (VDD - swing_high_10k_v) | 82 | 73 | 93 | mV |
-| Nominal gain, 33 pF / 10 kOhm | -0.9990 / -0.9981 | -0.9992 / -0.9980 | -0.9991 / -0.9979 | |
+| swing_high_33p_v | 0.725 | no point | 0.862 | V |
+| swing_low_33p_v | 0.058 | no point | 0.076 | V |
+| swing_high_10k_v | 0.718 | no point | 0.855 | V |
+| swing_low_10k_v | 0.082 | no point | 0.105 | V |
+| Top headroom, 10 kOhm (VDD - swing_high_10k_v) | 82 | | 95 | mV |
+| Nominal gain, 33 pF / 10 kOhm | -0.9989 / -0.9978 | | -0.9989 / -0.9977 | |
+
+At slow_cold the run stopped with no operating point with `ready` high in 8 attempts, so the
+swing has no figure there. Before the loop it was 0.684 V and 0.049 V into 33 pF.
 
 The sweep at slow_cold needs 500 iterations per point (`itl2`). With the default of 50, points near
 the top rail fail and fall back to the operating-point loop's 2 ps transient, and the run did not
@@ -60,38 +64,39 @@ common mode set by `--at vcm=...`, from near vss to VDD-0.05 V. Steps are 25 mV 
 
 | VDD - vcm (V) | tt (dB) | tt input (nA) | slow_cold (dB) | slow_cold input (nA) | fast_hot (dB) | fast_hot input (nA) |
 |---|---|---|---|---|---|---|
-| 0.800 | | | | | 32.2 | -79280 |
-| 0.750 | 47.6 | -4695 | | | 43.0 | -46403 |
-| 0.725 | 54.0 | -2028 | | | | |
-| 0.700 | 59.9 | -839 | 50.6 | -19.2 | 52.6 | -21417 |
-| 0.675 | 65.1 | -346 | 57.0 | -6.47 | | |
-| 0.650 | 68.3 | -145 | 63.5 | -2.26 | 61.4 | -7275 |
-| 0.625 | | | 67.8 | -0.83 | | |
-| 0.600 | 69.7 | -28.5 | 69.1 | -0.33 | 67.4 | -2030 |
-| 0.550 | | | 69.2 | -0.065 | 69.5 | -574 |
-| 0.500 | 69.0 | -2.04 | 68.9 | -0.016 | | |
-| 0.450 | | | | | 69.2 | -65.6 |
-| 0.400 | 68.2 | -0.24 | 68.2 | -0.0014 | | |
-| 0.350 | | | | | 67.9 | -10.6 |
-| 0.300 | 67.0 | -0.033 | 67.3 | < 0.001 | 67.0 | -4.41 |
-| 0.250 | 66.1 | -0.012 | 66.5 | < 0.001 | 65.7 | -1.80 |
-| 0.200 | 64.6 | -0.0041 | 65.2 | < 0.001 | 63.3 | -0.67 |
-| 0.175 | 63.3 | -0.0023 | 64.3 | < 0.001 | 61.2 | -0.37 |
-| 0.150 | 61.1 | -0.0012 | 62.8 | < 0.001 | 57.8 | -0.16 |
-| 0.125 | 57.3 | < 0.001 | 60.2 | < 0.001 | 53.0 | -0.027 |
-| 0.100 | 51.4 | < 0.001 | 55.2 | < 0.001 | 46.9 | 0.069 |
-| 0.075 | 43.8 | < 0.001 | 47.5 | < 0.001 | 40.0 | 0.14 |
-| 0.050 | 34.9 | < 0.001 | 37.8 | < 0.001 | 31.8 | 0.19 |
+| 0.800 |  |  |  |  | 32.3 | -79298 |
+| 0.750 | 47.6 | -4695 |  |  | 43.0 | -46420 |
+| 0.725 | 54.0 | -2028 |  |  |  |  |
+| 0.700 | 59.9 | -839 | 50.6 | -19.2 | 52.6 | -21429 |
+| 0.675 | 65.1 | -345 | 57.0 | -6.47 |  |  |
+| 0.650 | 68.3 | -145 | 63.5 | -2.26 | 61.4 | -7280 |
+| 0.625 |  |  | 67.8 | -0.835 |  |  |
+| 0.600 | 69.6 | -28.5 | 69.1 | -0.33 | 67.4 | -2031 |
+| 0.550 |  |  | 69.2 | -0.0647 | 69.4 | -574 |
+| 0.500 | 69.0 | -2.04 | 68.9 | -0.0163 |  |  |
+| 0.450 |  |  |  |  | 69.2 | -65.6 |
+| 0.400 | 68.2 | -0.242 | 68.2 | -0.00141 |  |  |
+| 0.350 |  |  |  |  | 67.9 | -10.6 |
+| 0.300 | 67.0 | -0.0325 | 67.3 | < 0.001 | 67.0 | -4.41 |
+| 0.250 | 66.1 | -0.0119 | 66.5 | < 0.001 | 65.7 | -1.8 |
+| 0.200 | 64.6 | -0.00412 | 65.2 | < 0.001 | 63.3 | -0.665 |
+| 0.175 | 63.3 | -0.00229 | 64.3 | < 0.001 | 61.1 | -0.364 |
+| 0.150 | 61.1 | -0.00118 | 62.8 | < 0.001 | 57.8 | -0.162 |
+| 0.125 | 57.3 | < 0.001 | 60.1 | < 0.001 | 53.0 | -0.0242 |
+| 0.100 | 51.4 | < 0.001 | 55.1 | < 0.001 | 46.9 | 0.0709 |
+| 0.075 | 43.8 | < 0.001 | 47.4 | < 0.001 | 40.0 | 0.138 |
+| 0.050 | 34.8 | < 0.001 | 37.7 | < 0.001 | 31.8 | 0.188 |
 
 The edges below are linear interpolations of the gain in dB between the two sweep points that
 straddle 60 dB.
 
 | Corner | Lower edge | Upper edge | Gain at VDD-0.05 V |
 |---|---|---|---|
-| tt | 0.101 V (VDD-0.699 V) | 0.657 V (VDD-0.143 V) | 34.9 dB |
-| slow_cold | 0.087 V (VDD-0.663 V) | 0.626 V (VDD-0.124 V) | 37.8 dB |
-| fast_hot | 0.292 V (VDD-0.658 V) | 0.784 V (VDD-0.166 V) | 31.8 dB |
+| tt | 0.101 V (VDD-0.699 V) | 0.657 V (VDD-0.143 V) | 34.8 dB |
+| slow_cold | 0.086 V (VDD-0.664 V) | 0.626 V (VDD-0.124 V) | 37.7 dB |
+| fast_hot | 0.292 V (VDD-0.658 V) | 0.783 V (VDD-0.167 V) | 31.8 dB |
 
+The pair-current loop carries no DC, so the DC gain over the range is as it was before the loop.
 The range that holds at every corner is therefore VDD-0.66 V to VDD-0.17 V by the gain alone. Note
 that the specification keeps the input within 0.3 V of VDD. Below that the source-well junction of
 the pair is forward-biased by more than 0.3 V, and the input current grows six to thirteen times for
@@ -110,11 +115,11 @@ the drop of the two bias currents across 100 kOhm, 100 kOhm·(ibias_n - ibias_p)
 
 | Figure | tt | slow_cold | fast_hot | Unit |
 |---|---|---|---|---|
-| ibias_p_na | -0.033 | -0.00012 | -4.38 | nA |
+| ibias_p_na | -0.033 | -0.00013 | -4.37 | nA |
 | ibias_n_na | -0.027 | -0.00011 | -3.58 | nA |
-| vos_source_mv (100 kOhm less 1 kOhm) | 0.0014 | 0.0009 | 0.079 | mV |
-| vos_drop_mv (bias currents across 100 kOhm) | 0.0006 | 0.000001 | 0.080 | mV |
-| vos_100k_mv, vos_1k_mv (systematic, no mismatch) | 0.281, 0.280 | 0.068, 0.067 | 0.586, 0.507 | mV |
+| vos_source_mv (100 kOhm less 1 kOhm) | -0.0007 | -0.0012 | 0.079 | mV |
+| vos_drop_mv (bias currents across 100 kOhm) | 0.0006 | 0.000001 | 0.079 | mV |
+| vos_100k_mv, vos_1k_mv (systematic, no mismatch) | 0.288, 0.289 | 0.142, 0.143 | 0.516, 0.437 | mV |
 
 Both inputs source current, from the forward-biased source-well junction of the pair. inp carries
 about 20% more than inn at tt and fast_hot. The replica MR has its well on inp as well, which can
@@ -133,39 +138,29 @@ settle point).
 
 | Figure | tt | slow_cold | fast_hot | Unit |
 |---|---|---|---|---|
-| settle_us, 10 mV up | 3.57 | 5.13 | 2.28 | us |
-| settle_us, 10 mV down | 3.48 | 5.17 | 2.21 | us |
-| overshoot_pct, 10 mV up | 29.3 | 24.0 | 48.9 | % |
-| overshoot_pct, 10 mV down | 31.4 | 24.4 | 58.9 | % |
-| slew_up_v_per_us, 200 mV | 0.578 | 0.084 | 1.60 | V/us |
-| slew_down_v_per_us, 200 mV | 15.8 | 13.6 | 14.7 | V/us |
-| settle_us, 200 mV up | fails | fails | fails | |
-| settle_us, 200 mV down | fails | fails | fails | |
+| settle_us, 10 mV up | 1.57 | 2.06 | 1.26 | us |
+| settle_us, 10 mV down | 1.48 | 1.89 | 1.33 | us |
+| overshoot_pct, 10 mV up | 23.8 | 17.5 | 39.2 | % |
+| overshoot_pct, 10 mV down | 27.6 | 20.4 | 47.6 | % |
+| slew_up_v_per_us, 200 mV | 0.656 | 0.212 | 1.46 | V/us |
+| slew_down_v_per_us, 200 mV | 15.6 | 13.1 | 14.7 | V/us |
+| settle_us, 200 mV up | 13.4 | fails | fails | us |
+| settle_us, 200 mV down | fails | fails | 3.48 | us |
 
-Neither 200 mV step settles within the record at any corner. The post fails with these errors, the
+Where a 200 mV step does not settle within the record, the post fails with these errors, the
 output's distance from its final value at 20 us against a band of 2 mV:
 
 | Step | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| 200 mV up | +53.9 mV | -26.5 mV | +40.0 mV |
-| 200 mV down | +47.6 mV | +92.4 mV | +3.4 mV |
+| 200 mV up | settles | -5.0 mV | +2.0 mV |
+| 200 mV down | +29.4 mV | +9.4 mV | settles |
 
-The large steps are not slew-limited in the usual sense:
-
-- Up: the step couples onto g1 through Cin, M1's source-gate voltage collapses and the output runs
-  to the top rail at tt and fast_hot (overshoot 50%) and creeps back over tens of microseconds. At
-  slow_cold it reaches only 87% of the step in 20 us, and the 20% to 80% time is 1.4 us. This is the
-  floating-gate storage that keeps the own row `cm_step` open.
-- Down: the output falls with the input edge (the input itself moves at 20 V/us, so the printed down
-  slew is that of the edge) and goes on to vss. It stays at its lowest level, within 35 mV of vss,
-  for 2.7 us at tt, 3.5 us at slow_cold and 1.6 us at fast_hot, then returns and creeps on as the
-  gates recover. A scratch run at tt with the inner nodes saved showed the sequence: g1 falls with
-  the input, o1 and x2 rise, MNO's gate gn is kicked from 0.31 V to about 0.6 V through CAB, and MNO
-  holds out at vss. inn then follows out to about 20 mV, so M2's well is forward-biased by about
-  0.78 V until the loop recovers. The recovery time is close to the 2.5 us of the output dip after
-  pd falls, which the datasheet already states.
-
-Note that the 200 mV down step ends at VDD-0.5 V, outside the specification's input range.
+The pair-current loop now holds the pair's current through the up step, which settles at tt and
+misses the 2 mV band by 5 mV at slow_cold and by 0.02 mV at fast_hot. The down step still drives
+the output to vss with the input edge, as the design notes describe for the common-mode step down,
+and the gates keep a differential charge afterwards. The input itself moves at 20 V/us, so the
+printed down slew is that of the edge. Note that the 200 mV down step ends at VDD-0.5 V, outside
+the specification's input range.
 
 ## PSRR+
 
@@ -176,13 +171,14 @@ and its phase in degrees) in its run folder under `build/datasheet/`.
 
 | Figure | tt | slow_cold | fast_hot | Unit |
 |---|---|---|---|---|
-| psrr_dc_db (1 mHz) | 73.1 | 63.5 | 74.8 | dB |
-| psrr_10hz_db | 73.0 | 63.4 | 74.8 | dB |
-| psrr_1khz_db | 60.6 | 63.2 | 66.2 | dB |
-| psrr_10khz_db | 36.1 | 33.5 | 39.6 | dB |
-| psrr_100khz_db | 18.5 | 18.1 | 20.0 | dB |
-| psrr_1mhz_db | 13.0 | 13.7 | 12.2 | dB |
+| psrr_dc_db (1 mHz) | 68.1 | 75.1 | 67.1 | dB |
+| psrr_10hz_db | 68.1 | 74.6 | 67.1 | dB |
+| psrr_1khz_db | 61.6 | 61.0 | 75.1 | dB |
+| psrr_10khz_db | 64.1 | 61.2 | 64.0 | dB |
+| psrr_100khz_db | 29.2 | 27.3 | 31.0 | dB |
+| psrr_1mhz_db | 8.6 | 10.6 | 6.2 | dB |
 
-The rejection falls by about 20 dB per decade between 1 kHz and 100 kHz, as the loop gain does, and
-flattens near 13 dB at 1 MHz. Above 100 kHz little is left, so a supply that carries switching
-ripple needs filtering ahead of the macro.
+With the pair-current loop the rejection holds above 60 dB up to 10 kHz, and falls by about 35 dB
+from 10 kHz to 100 kHz with the loop gain of the pair-current loop. Before the loop it was 33.5 to 39.6 dB at
+10 kHz and 18 to 20 dB at 100 kHz. Above 100 kHz little is left, so a supply that carries
+switching ripple needs filtering ahead of the macro.
