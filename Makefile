@@ -71,4 +71,3 @@ clean:
 
 plots: $(PACKAGES)
 	$(PYTHON) -m zinda.plots --run build/signoff/zinda/spec --out doc
-	$(PYTHON) -m zinda.plots_rejection --run build/signoff/zinda/spec --out doc

@@ -36,4 +36,12 @@ XMHp vint tie_b vrep vdd sg13_lv_pmos w=2u l=0.5u
 * settles where the pair current meets its target.
 XRa vcmc ibias vss rhigh w=0.5u l=147u b=0             ; 400 kOhm
 
+* WIRE AND PLATE LOADS
+Cp_cm cz vss 20f
+Cw_vcmc vcmc vss 10f
+Cw_isns isns vss 5f
+Cw_vint vint vss 3f
+Cw_nsense nsense vss 2f
+Cw_vrep vrep vss 2f
+
 .ends zinda_cmloop

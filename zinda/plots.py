@@ -1,4 +1,4 @@
-"""Draw the loop gain and the wake-up record of a signoff run into small PNG files."""
+"""Draw the loop gain, the wake-up record and the rejection curves of a signoff run into small PNG files."""
 import argparse
 import sys
 from pathlib import Path
@@ -45,6 +45,22 @@ def plot_wake(run, out):
     plt.close(figure)
 
 
+def plot_rejection(run, out):
+    cmrr_frequency, cmrr = read_wrdata(run / "cmrr" / "tt" / "cmrr.txt", ["cmrr_db"], single_scale=True, header=True)
+    psrr_frequency, psrr = read_wrdata(run / "psrr" / "tt" / "psrr.txt", ["rejection"], single_scale=True, header=True)
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.semilogx(cmrr_frequency, cmrr["cmrr_db"], label="CMRR")
+    axis.semilogx(psrr_frequency, psrr["rejection"], "--", label="PSRR+")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("rejection (dB)")
+    axis.grid(True, which="major", linewidth=0.3)
+    axis.legend()
+    axis.set_title("Rejection as a follower at VDD-0.3 V, tt, core extracted")
+    figure.tight_layout()
+    figure.savefig(out / "cmrr_psrr_tt.png")
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=Path, default=Path("build/signoff/zinda/spec"))
@@ -54,6 +70,7 @@ def main(argv=None):
     try:
         plot_loop(args.run, args.out)
         plot_wake(args.run, args.out)
+        plot_rejection(args.run, args.out)
     except WaveformError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
