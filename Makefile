@@ -40,8 +40,9 @@ crossings: layout
 	signoff sim signoff/zinda.toml powerup --at tramp=300e-6,1e-3
 
 # Every bench at tt without the mismatch rows. A miss passes only where signoff/pending lists its row.
+# The operating-point bench probes devices by their schematic names, which the extraction renames.
 typical: layout
-	$(PYTHON) -m zinda.typical --config signoff/zinda.toml --pending signoff/pending
+	$(PYTHON) -m zinda.typical --config signoff/zinda.toml --pending signoff/pending --schematic-bench oppoint
 
 # The datasheet's figures beyond the specification's rows run outside CI (datasheet/results.md).
 # A 200 mV step that does not settle ends its run with an error, so each run's status is not kept.

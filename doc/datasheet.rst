@@ -56,14 +56,14 @@ Figure                                                            Limit         
 Gain error, inverting at -1, 400 mVpp at 100 kHz                  at most 1%          0.23%                        fast_hot             extracted core                inverting
 DC open-loop gain                                                 at least 60 dB      67.0 dB                      fast_hot             extracted core                openloop
 Unity-gain bandwidth into 33 pF                                   at least 3 MHz      3.42 MHz                     slow_cold            extracted core                openloop
-Unity-gain bandwidth, 20 mismatch samples                         at least 3 MHz      3.21 MHz                     slow_cold            extracted core                openloop
+Unity-gain bandwidth, 20 mismatch samples                         at least 3 MHz      3.20 MHz                     slow_cold            extracted core                openloop
 Phase margin                                                      at least 45 deg     57.5 deg                     fast_hot             extracted core                openloop
 Phase margin, 20 mismatch samples                                 at least 45 deg     56.6 deg                     fast_hot             extracted core                openloop
 Input noise at 1 MHz                                              at most 70 nV/rtHz  47.5 nV/rtHz                 fast_hot             extracted core                noise
 Offset sigma, 30 mismatch samples                                 at most 4 mV        3.43 mV                      slow_cold            extracted core                offset
 Wake-up to 1% as a follower                                       at most 20 us       10.0 us                      slow_cold            extracted core                wake
 Power-up to 1%, 1 us and 100 us ramps                             at most 20 us       9.46 us                      fast_hot             extracted core                powerup
-Reference start-up to 1%                                          at most 20 us       6.59 us                      tt                   extracted core                powerup
+Reference start-up to 1%                                          at most 20 us       9.41 us                      fast_hot             extracted core                powerup
 Power-down current at 0.95 V, ff, 85 C                            at most 0.5 uA      0.20 uA                      fast_hot             extracted core                pd
 Quiescent power at 0.8 V, tt, 27 C                                at most 130 uW      123 uW                       tt                   extracted core                power
 DC PSRR+ (stretch)                                                at least 30 dB      67.1 dB                      fast_hot             extracted core                psrr
@@ -75,10 +75,10 @@ CMRR at 10 kHz (own row)                                          at least 55 dB
 CMRR at 100 kHz (own row)                                         at least 26 dB      33.4 dB                      slow_cold            extracted core                cmrr
 PSRR+ at 10 kHz (own row)                                         at least 55 dB      61.2 dB                      slow_cold            extracted core                psrr
 PSRR+ at 100 kHz (own row)                                        at least 26 dB      27.3 dB                      slow_cold            extracted core                psrr
-Pair-current loop, phase margin (own row)                         at least 60 deg     65.2 deg                     fast_hot             extracted core                cmloop
-Pair-current loop, phase margin, 20 samples (own row)             at least 60 deg     64.5 deg                     fast_hot             extracted core                cmloop
-Pair-current loop, gain margin (own row)                          at least 10 dB      16.9 dB                      slow_cold            extracted core                cmloop
-Pair-current loop, gain margin, 20 samples (own row)              at least 10 dB      16.2 dB                      slow_cold            extracted core                cmloop
+Pair-current loop, phase margin (own row)                         at least 60 deg     65.3 deg                     fast_hot             extracted core                cmloop
+Pair-current loop, phase margin, 20 samples (own row)             at least 60 deg     64.6 deg                     fast_hot             extracted core                cmloop
+Pair-current loop, gain margin (own row)                          at least 10 dB      16.5 dB                      slow_cold            extracted core                cmloop
+Pair-current loop, gain margin, 20 samples (own row)              at least 10 dB      15.8 dB                      slow_cold            extracted core                cmloop
 Common-mode step of 0.2 V back down (own row, not met)            at most 20 us       none: 26 mV off after 60 us  slow_cold            extracted core                cmstep_down
 Input well forward bias during the steps (own row, not met)       at most 400 mV      781 mV                       tt                   extracted core                cmstep
 Power-up to 1%, 300 us and 1 ms ramps (own row, not met)          at most 20 us       none: 68 mV off at 1 ms      slow_cold            extracted core                powerup
@@ -133,7 +133,7 @@ CMRR at 10 kHz                                 63.6    61.9       63.8      dB
 CMRR at 100 kHz                                35.2    33.4       35.7      dB
 Pair-current loop crossover                    588     553        545       kHz
 Pair-current loop phase margin                 67.5    73.2       65.2      deg
-Pair-current loop gain margin                  17.2    16.9       18.8      dB
+Pair-current loop gain margin                  17.2    16.5       18.8      dB
 ``vcmc`` at rest from the bias line            -9      -91        46        mV
 Common-mode step of 0.2 V up to 1%             0.67    2.72       0.76      us
 Overshoot of a 10 mV follower step             24      18         39        %

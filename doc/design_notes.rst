@@ -464,3 +464,10 @@ flat up to its own corner, and the fit tries the loop's starting corner at each 
 gate resistors' corner and keeps the best. The error is 1.8%, 0.8% and 0.2% at tt, slow_cold and
 fast_hot (``signoff sim signoff/zinda.toml model``, core extracted).
 
+A fresh-clone run of ``.ci/run`` met two more failures. The model's open-loop deck at slow_cold ran
+its AC analysis from an operating point with ``ready`` low, because each AC run repeats its own
+point. Both AC runs of that deck now retry with the operating-point search's settings until
+``ready`` is high, as the loop benches do. And ``make typical`` ran the operating-point bench on the
+extracted core, whose renamed devices its probes cannot reach, so that bench now runs on the
+schematics there.
+

@@ -218,8 +218,8 @@ zinda_ref and zinda_input extracted, from ``signoff run signoff/zinda.toml``, un
      - fixed
      - Each Ccm array returns to ``vcmc`` through its own Rk of 50 kOhm, so Ccm floats with its gate
        near the unity-gain frequency. Cc1 keeps 2.9 pF. The cost is noise (see the next row).
-     - openloop: unity-gain frequency of 20 samples at least 3.33 MHz (slow_cold, schematic), phase
-       margin of 20 samples at least 57 deg (fast_hot).
+     - openloop: unity-gain frequency of 20 samples at least 3.20 MHz (slow_cold), phase margin of
+       20 samples at least 56.7 deg (fast_hot).
    * - Rk noise
      - Rk's thermal noise reaches each gate through Ccm, uncorrelated between the sides.
      - accepted

@@ -63,6 +63,9 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/zinda.toml")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--schematic", action="store_true", help="simulate the schematics of drawn cells")
+    parser.add_argument(
+        "--schematic-bench", action="append", default=[], help="a bench run on the schematics alone, repeatable"
+    )
     parser.add_argument("-j", dest="cores", type=int, help="cores for signoff sim")
     args = parser.parse_args(argv)
 
@@ -75,11 +78,15 @@ def main(argv=None):
         return 1
 
     # BENCHES AT TT
-    options = ["--corner", "tt", "--samples", "0"] + ["--schematic"] * args.schematic
-    options += ["-j", str(args.cores)] if args.cores else []
+    unknown = sorted(set(args.schematic_bench) - set(benches))
+    if unknown:
+        print(f"typical: no bench {' '.join(unknown)} in {args.config}", file=sys.stderr)
+        return 1
+    options = ["--corner", "tt", "--samples", "0"] + ["-j", str(args.cores)] * bool(args.cores)
     failed = {}
     for bench in benches:
-        command = ["signoff", "sim", args.config, bench, *options]
+        schematic = ["--schematic"] * (args.schematic or bench in args.schematic_bench)
+        command = ["signoff", "sim", args.config, bench, *options, *schematic]
         print(f"== {' '.join(command)}", flush=True)
         lines = []
         with subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True) as process:

@@ -33,7 +33,29 @@ Iinject 0 out dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 * INPUT DRIVEN
-ac dec 20 1e-3 1e9
+* Each AC run repeats its own operating point, which can miss, so a run is made again with the
+* operating-point search's settings in turn until ready is high (seen at slow_cold).
+let attempt = 0
+let found = 0
+while attempt < 8 & found = 0
+  if attempt = 1
+    option pivtol=1e-15 pivrel=1e-5
+  end
+  if attempt = 3
+    option pivtol=1e-13 pivrel=1e-3 gmin=1e-13
+  end
+  if attempt = 4
+    option gmin=1e-12 reltol=1e-4
+  end
+  if attempt = 6
+    option reltol=1e-3 abstol=1e-13
+  end
+  ac dec 20 1e-3 1e9
+  let attempt = attempt + 1
+  if @n.xready_load.nsg13_lv_nmos[ids] > 1e-6
+    let found = 1
+  end
+end
 let ac_ready_a = @n.xready_load.nsg13_lv_nmos[ids]
 echo "ac_ready_a = $&ac_ready_a"
 let difference = v(inp)-v(inn)
@@ -50,7 +72,27 @@ wrdata input_driven.txt difference_re difference_im out_re out_im x2_re x2_im co
 * CURRENT INTO OUT
 alter Vin acmag=0
 alter Iinject acmag=1
-ac dec 20 1e-3 1e9
+let attempt = 0
+let found = 0
+while attempt < 8 & found = 0
+  if attempt = 1
+    option pivtol=1e-15 pivrel=1e-5
+  end
+  if attempt = 3
+    option pivtol=1e-13 pivrel=1e-3 gmin=1e-13
+  end
+  if attempt = 4
+    option gmin=1e-12 reltol=1e-4
+  end
+  if attempt = 6
+    option reltol=1e-3 abstol=1e-13
+  end
+  ac dec 20 1e-3 1e9
+  let attempt = attempt + 1
+  if @n.xready_load.nsg13_lv_nmos[ids] > 1e-6
+    let found = 1
+  end
+end
 let current_ready_a = @n.xready_load.nsg13_lv_nmos[ids]
 echo "current_ready_a = $&current_ready_a"
 let difference = v(inp)-v(inn)

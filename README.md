@@ -47,7 +47,7 @@ the design review are in `doc/`.
 Every figure below is from the transistors with `zinda_input` and `zinda_ref` extracted from their
 layout and the other four blocks from their schematics (source "extracted core"), except the two
 rows of the Python model, which is fitted at each corner from simulations of the same blocks. All
-come from one `signoff run signoff/zinda.toml`, whose benches run at tt (0.8 V, 27 C), slow_cold
+come from one `signoff run signoff/zinda.toml` as `.ci/run` makes it, whose benches run at tt (0.8 V, 27 C), slow_cold
 (ss, 0.75 V, -20 C, passives wcs) and fast_hot (ff, 0.95 V, 85 C, passives bcs). Mismatch rows use
 signoff's fixed seeds. The worst corner is given.
 
@@ -56,14 +56,14 @@ signoff's fixed seeds. The worst corner is given.
 | Gain error, inverting at -1, 400 mVpp at 100 kHz | at most 1% | 0.23% | fast_hot | extracted core | inverting |
 | DC open-loop gain | at least 60 dB | 67.0 dB | fast_hot | extracted core | openloop |
 | Unity-gain bandwidth into 33 pF | at least 3 MHz | 3.42 MHz | slow_cold | extracted core | openloop |
-| Unity-gain bandwidth, 20 mismatch samples | at least 3 MHz | 3.21 MHz | slow_cold | extracted core | openloop |
+| Unity-gain bandwidth, 20 mismatch samples | at least 3 MHz | 3.20 MHz | slow_cold | extracted core | openloop |
 | Phase margin | at least 45 deg | 57.5 deg | fast_hot | extracted core | openloop |
 | Phase margin, 20 mismatch samples | at least 45 deg | 56.6 deg | fast_hot | extracted core | openloop |
 | Input noise at 1 MHz | at most 70 nV/rtHz | 47.5 nV/rtHz | fast_hot | extracted core | noise |
 | Offset sigma, 30 mismatch samples | at most 4 mV | 3.43 mV | slow_cold | extracted core | offset |
 | Wake-up to 1% as a follower | at most 20 us | 10.0 us | slow_cold | extracted core | wake |
 | Power-up to 1%, 1 us and 100 us ramps | at most 20 us | 9.5 us | fast_hot, 1 us | extracted core | powerup |
-| Reference start-up to 1% | at most 20 us | 6.6 us | tt, 100 us | extracted core | powerup |
+| Reference start-up to 1% | at most 20 us | 9.4 us | fast_hot, 1 us | extracted core | powerup |
 | Power-down current at 0.95 V, ff, 85 C | at most 0.5 uA | 0.20 uA | fast_hot | extracted core | pd |
 | Quiescent power at 0.8 V, tt | at most 130 uW | 123 uW | tt | extracted core | power |
 | DC PSRR+ (stretch) | at least 30 dB | 67.1 dB | fast_hot | extracted core | psrr |
@@ -72,8 +72,8 @@ signoff's fixed seeds. The worst corner is given.
 | Common-mode step of 0.2 V up to 1% (own row) | at most 20 us | 2.7 us | slow_cold | extracted core | cmstep |
 | CMRR at DC / 10 kHz / 100 kHz (own rows) | at least 60 / 55 / 26 dB | 67.3 / 61.9 / 33.4 dB | fast_hot / slow_cold / slow_cold | extracted core | cmrr |
 | PSRR+ at 10 kHz / 100 kHz (own rows) | at least 55 / 26 dB | 61.2 / 27.3 dB | slow_cold | extracted core | psrr |
-| Pair-current loop, phase and gain margin (own rows) | at least 60 deg, 10 dB | 65.2 deg, 16.9 dB | fast_hot, slow_cold | extracted core | cmloop |
-| Pair-current loop, 20 mismatch samples (own rows) | at least 60 deg, 10 dB | 64.5 deg, 16.2 dB | fast_hot, slow_cold | extracted core | cmloop |
+| Pair-current loop, phase and gain margin (own rows) | at least 60 deg, 10 dB | 65.3 deg, 16.5 dB | fast_hot, slow_cold | extracted core | cmloop |
+| Pair-current loop, 20 mismatch samples (own rows) | at least 60 deg, 10 dB | 64.6 deg, 15.8 dB | fast_hot, slow_cold | extracted core | cmloop |
 | Common-mode step of 0.2 V back down to 1% (own row) | at most 20 us | none: 26 mV off 60 us after | slow_cold | extracted core | cmstep_down |
 | Forward bias of an input well during the steps (own row) | at most 400 mV | 781 mV | tt | extracted core | cmstep |
 | Power-up to 1%, 300 us and 1 ms ramps (own row) | at most 20 us | none: 68 mV off at 1 ms | slow_cold | extracted core | powerup |
@@ -109,7 +109,8 @@ Run the buffer at the typical corner and print its figures:
 make typical
 ```
 
-It runs every bench of `signoff/zinda.toml` at tt without the mismatch rows, prints each figure and
+It runs every bench of `signoff/zinda.toml` at tt without the mismatch rows (the operating-point
+bench on the schematics, since its device probes need them), prints each figure and
 row as signoff prints them, and fails on a crash or on a missed or unmeasured row that
 `signoff/pending` does not list.
 
