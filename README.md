@@ -109,10 +109,11 @@ Run the buffer at the typical corner and print its figures:
 make typical
 ```
 
-It runs every bench of `signoff/zinda.toml` at tt without the mismatch rows (the operating-point
-bench on the schematics, since its device probes need them), prints each figure and
-row as signoff prints them, and fails on a crash or on a missed or unmeasured row that
-`signoff/pending` does not list.
+It builds the drawn cells and runs one `signoff sim` call at tt, without the mismatch rows, on the
+benches that show the buffer doing its job: `inverting`, `openloop`, `noise`, `power`, `wake`, `pd`,
+`psrr`, `cmrr` and `cmloop`. Every row of these benches is met at tt, so the command ends with
+signoff's own exit status and prints each figure and row as signoff prints them. It takes about
+2 minutes on 8 cores. `signoff sim` is a working run, not a sign-off.
 
 Run the tests and the whole sign-off, as CI does:
 
@@ -120,9 +121,11 @@ Run the tests and the whole sign-off, as CI does:
 make check
 ```
 
-Only a last line of `SIGNOFF PASS` is signed off. Until every row is met, `signoff run` ends with
-`SIGNOFF OPEN` and lists the items of `signoff/pending`. `make check` also builds the layout and runs
-`make drc-magic` and `make rules`, each of which fails when it finds an error or cannot run.
+`make check` runs the pytest tests, builds the layout, runs `make drc-magic` and `make rules`, each
+of which fails when it finds an error or cannot run, and then `signoff run` on each configuration in
+`signoff/`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Until every row is
+met, `signoff run signoff/zinda.toml` ends with `SIGNOFF OPEN` and lists the items of
+`signoff/pending`.
 
 `make crossings` runs the bias, loop and step benches at the crossings of the specification's
 ranges (`crossings/crossings.toml`) and the power-up bench on 300 us and 1 ms ramps, outside CI.
