@@ -35,16 +35,34 @@ echo "dg1_mv = $&dg1"
 echo "dg2_mv = $&dg2"
 
 save out vdd inp inn ready xdut.vcmc xdut.ibias
-tran 10n 125u
 
 * The transient finds its own operating point at VDD-0.3 V, which can miss like the search above
 * and then starts from the state of its fallback, so the output before the step is checked against
-* the point that the search found.
-let out_before = 0
-meas tran out_before find v(out) at=4.9u
-let start_error = abs(out_before - $bottom)
-if start_error > 1e-3
-  echo "ERROR: the transient started from another operating point than the search found"
+* the point that the search found, and the transient is run again with the search's pivot and gmin
+* settings in turn until it starts there. Its time-step tolerances are not changed.
+let attempt = 0
+let found = 0
+while attempt < 4 & found = 0
+  if attempt = 1
+    option pivtol=1e-15 pivrel=1e-5
+  end
+  if attempt = 2
+    option pivtol=1e-13 pivrel=1e-3 gmin=1e-13
+  end
+  if attempt = 3
+    option gmin=1e-12
+  end
+  tran 10n 125u
+  let attempt = attempt + 1
+  let out_before = 0
+  meas tran out_before find v(out) at=4.9u
+  let start_error = abs(out_before - $bottom)
+  if start_error < 1e-3
+    let found = 1
+  end
+end
+if found = 0
+  echo "ERROR: the transient started from another operating point than the search found, in 4 attempts"
   quit 1
 end
 
