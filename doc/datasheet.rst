@@ -60,6 +60,7 @@ Unity-gain bandwidth, 20 mismatch samples                         at least 3 MHz
 Phase margin                                                      at least 45 deg     57.5 deg                     fast_hot             extracted core                openloop
 Phase margin, 20 mismatch samples                                 at least 45 deg     56.6 deg                     fast_hot             extracted core                openloop
 Input noise at 1 MHz                                              at most 70 nV/rtHz  47.5 nV/rtHz                 fast_hot             extracted core                noise
+Input noise at 1 MHz, the design's aim (own row, not met)         at most 30 nV/rtHz  47.5 nV/rtHz                 fast_hot             extracted core                noise
 Offset sigma, 30 mismatch samples                                 at most 4 mV        3.43 mV                      slow_cold            extracted core                offset
 Wake-up to 1% as a follower                                       at most 20 us       10.0 us                      slow_cold            extracted core                wake
 Power-up to 1%, 1 us and 100 us ramps                             at most 20 us       9.46 us                      fast_hot             extracted core                powerup
@@ -122,7 +123,9 @@ DC open-loop gain                              67.0    67.3       67.0      dB
 Unity-gain bandwidth                           3.90    3.42       4.54      MHz
 Phase margin                                   62.7    67.1       57.5      deg
 Gain margin                                    10.1    9.89       9.57      dB
-Input noise at 1 MHz                           41.0    33.5       47.5      nV/rtHz
+Input noise at 10 kHz                          204     143        266       nV/rtHz
+Input noise at 100 kHz                         76.6    77.6       72.6      nV/rtHz
+Input noise at 1 MHz                           41.1    33.7       47.5      nV/rtHz
 Offset sigma, 30 samples                       3.13    3.43       2.70      mV
 Wake-up to 1%                                  6.18    10.0       7.41      us
 Power-up to 1%, worst of 1 us and 100 us       6.60    8.80       9.46      us
@@ -155,7 +158,10 @@ Known limitations
   loop, 300 us and 1 ms ramps settle at tt, but the output is 68 mV off 40 us after a 1 ms ramp at
   slow_cold and 12 mV off after a 300 us ramp at fast_hot (own row ``powerup_slow``).
 - The input noise has a plateau near 75 nV/rtHz from 100 to 300 kHz at tt, the thermal noise of the
-  loop's Rk reaching the gates through Ccm. It falls to 41 nV/rtHz at 1 MHz.
+  loop's Rk reaching the gates through Ccm. It falls to 41 nV/rtHz at 1 MHz and to its least,
+  about 26 nV/rtHz, near 3 MHz (``doc/noise.png``). The aim of 30 nV/rtHz at 1 MHz at every corner
+  is not met (own row ``noise_aim``). A larger Rk meets it on the schematic but leaves a 0.2 V
+  common-mode step 17 to 18 mV off after 60 us, so it waits for the large-signal repair.
 - After pd falls, the output first dips from its power-down level for about 3 us, by 363 to 478 mV,
   because the output stage's sink comes up before its source. It then settles within the wake-up
   row. A load must tolerate the output near vss for that time.
@@ -174,6 +180,7 @@ Picture                         Shows                                           
 ``doc/openloop_tt.png``         the follower's loop gain, tt                     ``make plots`` from ``openloop`` at tt
 ``doc/wake_tt.png``             the output after pd falls, tt                    ``make plots`` from ``wake`` at tt
 ``doc/cmrr_psrr_tt.png``        CMRR and PSRR+ against frequency, tt             ``make plots`` from ``cmrr`` and ``psrr`` at tt
+``doc/noise.png``               input noise, 1 kHz to 10 MHz, three corners      ``make plots`` from ``noise`` at each corner
 ``doc/zinda_ref_layout.png``    the drawn reference                              ``python3 layout/core.py --png doc``
 ``doc/zinda_input_layout.png``  the drawn input stage                            ``python3 layout/core.py --png doc``
 ==============================  ===============================================  ===============================================

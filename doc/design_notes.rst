@@ -471,3 +471,88 @@ point. Both AC runs of that deck now retry with the operating-point search's set
 extracted core, whose renamed devices its probes cannot reach, so that bench now runs on the
 schematics there.
 
+
+Noise with the loop
+-------------------
+
+We aim at 30 nV/rtHz at 1 MHz at every corner with the loop in place (own row ``noise_aim``), against
+40.7, 33.2 and 47.4 nV/rtHz at tt, slow_cold and fast_hot now (``signoff sim signoff/zinda.toml
+noise --schematic``). The aim is not met. Four changes were built and run on the schematics, and
+each that brought the noise under 30 broke the function row or the common-mode step. The row stays
+open until the gates' excursion under large signals is bounded (architecture, "Large signals").
+
+Per-device contributions at 1 MHz (``.noise`` with one summary point per decade, referred to the
+input, schematic) show three groups of about the same weight.
+
+=================================  ======================  ======================
+Source                             tt (nV/rtHz)            fast_hot (nV/rtHz)
+=================================  ======================  ======================
+Rk1, Rk2                           17.2, 15.5              19.9, 17.6
+M1, M2                             16.0, 14.5              19.0, 16.8
+Loop devices MT, MC, MNC, MND      11.1, 8.8, 7.8, 7.4     13.3, 9.8, 9.6, 8.2
+M3, M4                             9.5, 8.7                11.0, 9.8
+Total                              40.7                    47.4
+=================================  ======================  ======================
+
+- Rk's thermal current reaches each gate through Ccm, uncorrelated between the sides.
+- The pair's share is high because near 1 MHz Ccm only half floats (the Rk corner is 0.53 MHz), so
+  the gate attenuation is below its 0.75.
+- The loop's own noise moves both gates together, but stage 2 turns it into a differential signal
+  above the ``ncm`` filter's corner (160 kHz), because M5a follows o1 while M5b sees ``ncm``
+  filtered.
+
+A larger Rk lowers all three at once. Its noise current falls as 1/sqrt(Rk), Ccm floats at 1 MHz,
+and the Rk-Ccm pole on the loop's path filters the loop's noise before it reaches the gates. A fit
+of the form a/Rk + b to runs at 50 and 400 kOhm puts the least Rk for the aim near 250 kOhm at
+fast_hot (the 400 kOhm runs used the 1:12 sense copy of the loop as built and gave 22.6 nV/rtHz at
+tt and 25.5 at fast_hot). Two other rows bound Rk, though.
+
+- Function (gain error at 100 kHz at most 1%). Rk and Ccm make a doublet in the gate attenuation, a
+  zero at 1/(2π·Rk·Ccm) and a pole 1 + Ccm/(Cin + Cp), about 2.5 times, above it. Its phase lead
+  adds to the open-loop phase at 100 kHz and turns the follower's quadrature error into a gain
+  error. The doublet must stay above about 0.5 MHz (Rk at most 50 kOhm) or its pole below about
+  25 kHz (Rk at least about 1.6 MOhm).
+- Common-mode step (1% within 20 us). After a step the loop must move the charge of Ccm through Rk,
+  and Rk·Ccm is 0.3 us at 50 kOhm but 10 us at 1.6 MOhm. While the loop is slower the gates stay
+  above the bias line, their resistors conduct exponentially more, and the difference between the
+  two gates' excursions (the follower's input leads its output during the step) stays on them as a
+  differential charge. The output then sits off by about gm/gmb, near 4, times that charge's
+  voltage, which decays with the gate resistors' time constant of milliseconds.
+- The loop's own path has a pole at 1/(2π·Rk·Cs), Cs being Ccm in series with the gate's other
+  capacitance, so the zero resistor Rz must scale with Rk (Rz·Cm = Rk·Cs). Both are rhigh and both
+  capacitors MIM, so the pole and the zero track over the corners.
+
+The changes, each run with ``signoff sim signoff/zinda.toml noise inverting cmstep cmloop openloop
+--schematic --corner tt,slow_cold,fast_hot --samples 0``:
+
+1. Rk 400 kOhm (147 um), the loop's sense copy 1:3 instead of 1:12 (a fourfold larger copy and
+   mirror, so their noise referred to the loop's error falls), Cm 2.4 pF with Rz 300 kOhm, and Cc1
+   47 um sides to hold the follower's gain margin at tt. Noise 23.7, 21.5 and 26.1 nV/rtHz. The
+   doublet sat at 66 and 166 kHz, and the gain error at 100 kHz rose to 1.04% at tt. The step up
+   settled in 0.99 us at tt but in 49.7 us at fast_hot and not at all at slow_cold.
+2. As 1 with Rk 1.6 MOhm (590 um) and Rz 1.2 MOhm. Noise 22.6, 20.9 and 23.1 nV/rtHz, gain error
+   0.20, 0.01 and 0.43%, follower gain margin 9.15 dB at tt (9.18 dB before), loop phase margin 75 to 78 deg with 15.8 dB or more of gain margin, PSRR+
+   and CMRR at 100 kHz 29.9 and 30.4 dB or more. The step up ended 18, 17 and 17 mV off 60 us after
+   the step (tt, slow_cold, fast_hot) against bands of 7.0, 6.5 and 8.5 mV, with 2.7 to 3.6 mV left
+   between g1 and g2 while cb1 and cb2 had settled together.
+3. As 2 with anti-parallel diode-connected NMOS across each Rk, so that large moves bypass it. With
+   4/1 um devices the step settled in 9.8 us at tt and 9.0 us at fast_hot but in 38.4 us at
+   slow_cold, where the diodes carry little at the 0.1 to 0.35 V they see. With 20/0.5 um devices
+   the settling was 4.4, 28.9 and 38.5 us, the leakage lowered the effective Rk at fast_hot (noise
+   25.8 nV/rtHz, gain error 0.70%).
+4. As 2 with an NMOS from each cb to ``vcmc`` whose gate is the loop's integrator node ``vint``,
+   which swings to the rail only when the loop saturates. At 1/0.5 um the switch pulled the gates
+   far below the bias line, the step up turned into a step down and the output fell to vss. At
+   0.5/20 um the step settled in 1.45 us at tt but ended 14 and 16 mV off at slow_cold and
+   fast_hot. A switch strong enough to help also removes the loop's pole that Rz cancels, so the
+   loop's crossover moves up while it conducts.
+
+The noise bench in these runs found a wrong operating point at slow_cold once: the analysis that
+passed the test of ``ready`` was the second, but the spectrum read was the first's. The bench now
+reads the spectrum of the run that passed, and also requires the follower's gain from the source to
+be within 10% of one at 10 kHz.
+
+Change 2 is the candidate. It meets the aim with room on the schematic and keeps every small-signal
+row we ran, but it needs the gates held near the bias line through a common-mode step. That is the
+same repair the step down and the wake-up need (architecture, "Large signals"), so the noise change
+waits for it, and the design is left as it was.

@@ -1,4 +1,4 @@
-"""Draw the loop gain, the wake-up record and the rejection curves of a signoff run into small PNG files."""
+"""Draw the loop gain, the wake-up record, the rejection curves and the input noise of a signoff run into small PNG files."""
 import argparse
 import sys
 from pathlib import Path
@@ -61,16 +61,34 @@ def plot_rejection(run, out):
     plt.close(figure)
 
 
+def plot_noise(run, out):
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for corner, style in (("tt", "-"), ("slow_cold", "--"), ("fast_hot", ":")):
+        frequency, data = read_wrdata(run / "noise" / corner / "noise.txt", ["vn"], single_scale=True, header=True)
+        axis.loglog(frequency, data["vn"], style, label=corner)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input noise (nV/rtHz)")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend()
+    axis.set_title("Input noise as a follower at VDD-0.3 V, core extracted")
+    figure.tight_layout()
+    figure.savefig(out / "noise.png")
+    plt.close(figure)
+
+
+FIGURES = {"loop": plot_loop, "wake": plot_wake, "rejection": plot_rejection, "noise": plot_noise}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", type=Path, default=Path("build/signoff/zinda/spec"))
     parser.add_argument("--out", type=Path, default=Path("doc"))
+    parser.add_argument("--figure", choices=sorted(FIGURES), action="append", help="draw only these (default: all)")
     args = parser.parse_args(argv)
 
     try:
-        plot_loop(args.run, args.out)
-        plot_wake(args.run, args.out)
-        plot_rejection(args.run, args.out)
+        for name in args.figure or FIGURES:
+            FIGURES[name](args.run, args.out)
     except WaveformError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

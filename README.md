@@ -60,6 +60,7 @@ signoff's fixed seeds. The worst corner is given.
 | Phase margin | at least 45 deg | 57.5 deg | fast_hot | extracted core | openloop |
 | Phase margin, 20 mismatch samples | at least 45 deg | 56.6 deg | fast_hot | extracted core | openloop |
 | Input noise at 1 MHz | at most 70 nV/rtHz | 47.5 nV/rtHz | fast_hot | extracted core | noise |
+| Input noise at 1 MHz, the design's aim (own row) | at most 30 nV/rtHz | 47.5 nV/rtHz | fast_hot | extracted core | noise |
 | Offset sigma, 30 mismatch samples | at most 4 mV | 3.43 mV | slow_cold | extracted core | offset |
 | Wake-up to 1% as a follower | at most 20 us | 10.0 us | slow_cold | extracted core | wake |
 | Power-up to 1%, 1 us and 100 us ramps | at most 20 us | 9.5 us | fast_hot, 1 us | extracted core | powerup |
@@ -85,8 +86,10 @@ configurations (`signoff/zinda_ref.toml`, `signoff/zinda_input.toml`), Magic's D
 drc-magic`) and our own measurement of LU.b and the wide-metal spacings (`make rules`).
 
 Not met, and listed in `signoff/pending` with their figures: the step back down and the forward
-bias of the input well that it causes, the slow supply ramps, and the own rows for the gain margin
-and the step overshoot (three recorded attempts, see the design notes). After pd falls the output
+bias of the input well that it causes, the slow supply ramps, the own rows for the gain margin and
+the step overshoot (three recorded attempts, see the design notes), and the noise aim of
+30 nV/rtHz at 1 MHz (four recorded attempts). The noise aim waits for the same large-signal repair
+as the step down, because the Rk that meets it leaves a common-mode step unsettled. After pd falls the output
 dips by up to 0.48 V for about 3 us before it settles; the datasheet states it.
 
 ## Use
@@ -110,10 +113,12 @@ make typical
 ```
 
 It builds the drawn cells and runs one `signoff sim` call at tt, without the mismatch rows, on the
-benches that show the buffer doing its job: `inverting`, `openloop`, `noise`, `power`, `wake`, `pd`,
-`psrr`, `cmrr` and `cmloop`. Every row of these benches is met at tt, so the command ends with
-signoff's own exit status and prints each figure and row as signoff prints them. It takes about
-2 minutes on 8 cores. `signoff sim` is a working run, not a sign-off.
+benches that show the buffer doing its job: `inverting`, `openloop`, `power`, `wake`, `pd`, `psrr`,
+`cmrr` and `cmloop`. Every row of these benches is met at tt, so the command ends with signoff's own
+exit status and prints each figure and row as signoff prints them. It takes about 2 minutes on
+8 cores. The `noise` bench is left out while its own row `noise_aim` misses at tt (41.1 against
+30 nV/rtHz); `signoff sim signoff/zinda.toml noise --corner tt` runs it alone. `signoff sim` is a
+working run, not a sign-off.
 
 Run the tests and the whole sign-off, as CI does:
 
@@ -140,4 +145,4 @@ CI, through `datasheet/datasheet.toml`. Their results are in `datasheet/results.
 
 `make sizing` redraws the gm/ID curves (`doc/gmid.png`) from `sizing/`, `make plots` redraws
 `doc/openloop_tt.png`, `doc/wake_tt.png` and `doc/cmrr_psrr_tt.png` from the tt runs of the last
-`signoff run`, and `python3 layout/core.py --png doc` redraws the pictures of the drawn cells.
+`signoff run` and `doc/noise.png` from its noise runs at the three corners, and `python3 layout/core.py --png doc` redraws the pictures of the drawn cells.
