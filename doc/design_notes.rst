@@ -313,34 +313,83 @@ of 55.8 dB (66.0 dB on the design), a systematic offset of 19.2 mV (0.28 mV) and
 Crossings
 ---------
 
-These runs were made before the pair-current loop was added and have not been repeated with it.
-``make crossings`` ran each block's shortest bench once at the crossings that the specification's
-ranges allow, with the core extracted: ``bias`` for the reference and the bias block, ``openloop``
-and ``step`` for the signal path (nominal devices, no mismatch). Every block works at every
-crossing, and the binding rows that these benches carry hold. The own rows for gain margin and
-overshoot miss at the same crossings as at the main corners.
+The crossings are the corners that the specification's ranges allow besides the three main
+corners. Three move supply and temperature with nominal passive devices (ss_cold_low at ss, 0.75 V
+and -20 C, ff_hot_low at ff, 0.75 V and 85 C, ff_cold_high at ff, 0.95 V and -20 C), and four set
+the resistors, capacitors and HBTs at wcs or bcs at 0.8 V and 27 C (ss_wcs, ss_bcs, ff_wcs,
+ff_bcs). ``make crossings`` runs six benches at every crossing. The figures below are from one run
+of each, one bench at a time::
+
+    signoff sim crossings/crossings.toml BENCH -j 3
+
+with BENCH one of ``bias`` (the reference and the bias block), ``openloop`` and ``step`` (the signal
+path), and ``cmloop``, ``cmstep`` and ``cmrr`` (the pair-current loop). The core (``zinda_input``
+and ``zinda_ref``) is extracted by Magic as configured, the other blocks are schematics, and the
+devices are nominal, without mismatch. Every bench ran at every crossing and printed every figure.
+The down step of the common-mode bench (``cmstep_down``) is not part of the target and was not run.
 
 ============  ====  =====  =====  ======  ====  =====  ====  =====  ==========
 Crossing      Iref  ready  ready  Ipd     DC    UGBW   PM    GM     Overshoot
-                    pd     100us                gain
+                    pd     100us          gain
 ============  ====  =====  =====  ======  ====  =====  ====  =====  ==========
 (unit)        uA    us     us     nA      dB    MHz    deg   dB     %
-ss, 0.75 V,   0.82  11.0   5.8    0.6     66.8  3.77   57.6  10.9   29.1
--20 C
-ff, 0.75 V,   1.22  7.3    5.6    16.9    65.5  4.45   54.8  8.8    33.3
-85 C
-ff, 0.95 V,   0.91  11.8   6.9    1.4     69.5  5.35   65.0  6.2    26.9
--20 C
-ss, wcs       0.89  11.8   8.4    0.9     67.2  3.46   62.5  10.1   25.0
-ss, bcs       1.09  8.1    4.2    0.9     66.1  4.55   50.3  10.3   38.4
-ff, wcs       0.94  10.7   7.9    2.5     67.5  4.17   65.5  7.6    25.4
-ff, bcs       1.16  7.2    3.9    2.6     66.5  5.40   51.9  8.3    40.3
+ss_cold_low   0.82  11.0   5.8    0.6     66.8  3.86   63.0  10.3   22.3
+ff_hot_low    1.22  7.3    5.6    16.9    65.5  3.92   60.6  9.9    29.9
+ff_cold_high  0.91  11.8   6.9    1.4     69.5  4.09   66.1  9.2    21.2
+ss_wcs        0.89  11.8   8.4    0.9     67.2  3.33   66.4  10.3   19.0
+ss_bcs        1.09  8.1    4.2    0.9     66.1  4.28   57.9  10.6   31.2
+ff_wcs        0.94  10.7   7.9    2.5     67.5  3.52   67.4  9.4    20.2
+ff_bcs        1.16  7.2    3.9    2.6     66.4  4.54   58.3  9.7    33.3
 ============  ====  =====  =====  ======  ====  =====  ====  =====  ==========
 
-The passive crossings run at 0.8 V and 27 C. "ready pd" is the time from pd falling to ``ready``,
-"ready 100us" the time from the end of a 100 us supply ramp to ``ready``, and Ipd the bias bench's
-power-down current of the reference and the bias block alone. The bias bench saw no extra edge of
-``ready`` at any crossing, and the reference settled within 0.7 us of a 1 us ramp.
+============  =====  ======  =========  ======  =======  ====  ======  ======
+Crossing      Loop   Loop    Loop       CM      Well     CMRR  CMRR    CMRR
+              PM     GM      crossover  step    forward  DC    10 kHz  100 kHz
+============  =====  ======  =========  ======  =======  ====  ======  ======
+(unit)        deg    dB      kHz        us      mV       dB    dB      dB
+ss_cold_low   70.3   16.2    619        1.90    754      78.5  62.8    35.3
+ff_hot_low    68.3   18.2    498        1.18    700      66.2  63.8    32.9
+ff_cold_high  66.4   17.0    605        1.44    883      78.5  63.1    35.9
+ss_wcs        71.5   17.2    516        1.60    781      75.3  62.4    33.0
+ss_bcs        64.5   16.8    652        0.53    781      72.7  63.8    37.9
+ff_wcs        69.6   17.3    524        0.85    781      72.3  62.9    33.0
+ff_bcs        62.5   16.8    670        0.69    781      69.8  64.5    38.0
+============  =====  ======  =========  ======  =======  ====  ======  ======
+
+"ready pd" is the time from pd falling to ``ready``, "ready 100us" the time from the end of a
+100 us supply ramp to ``ready``, and Ipd the bias bench's power-down current of the reference and
+the bias block alone. The bias bench saw no extra edge of ``ready`` at any crossing, and the
+reference settled within 0.71 us of a 1 us ramp. The loop's margins are taken at every unity-gain
+and every -180 deg crossing of the loop broken at ``vcmc``. "CM step" is the settling time of the
+0.2 V follower step up to 1% of the settled output, and "Well forward" the largest forward bias of
+an input well through both common-mode steps.
+
+We compare every figure with the limits that hold at the main corners. These hold at every
+crossing:
+
+- DC gain at least 60 dB (65.5 dB or more), UGBW at least 3 MHz (3.33 MHz or more) and phase
+  margin at least 45 deg (57.9 deg or more).
+- The loop's phase margin at least 60 deg (62.5 deg or more) and gain margin at least 10 dB
+  (16.2 dB or more).
+- The common-mode step up settles within 20 us (1.90 us or less).
+- CMRR at least 60, 55 and 26 dB at DC, 10 kHz and 100 kHz (66.2, 62.4 and 32.9 dB or more).
+
+Three rows miss, the same three that stand open at the main corners:
+
+- Gain margin of the follower's loop, at least 10 dB. It is 9.9 dB at ff_hot_low, 9.2 dB at
+  ff_cold_high, 9.4 dB at ff_wcs and 9.7 dB at ff_bcs.
+- Overshoot of the 10 mV follower step, at most 25%. It is 29.9% at ff_hot_low, 31.2% at ss_bcs and
+  33.3% at ff_bcs.
+- Forward bias of an input well through the common-mode steps, at most 400 mV. It misses at every
+  crossing, with 754 mV at ss_cold_low, 700 mV at ff_hot_low, 883 mV at ff_cold_high and 781 mV at
+  each passive crossing.
+
+``vcmc`` rests between 87 mV below the bias line (ss_cold_low) and 104 mV above it (ff_cold_high),
+so at ff_cold_high it lies 4 mV outside the 100 mV stated under the pair-current loop. No row
+judges it.
+
+The powerup run below was not repeated with these runs. It was made before the pair-current loop
+was added, and the section "Slow supply ramps with the loop" gives the ramps with the loop in place.
 
 The same target ran the powerup bench on 300 us and 1 ms supply ramps at the three corners:
 
