@@ -419,7 +419,7 @@ against a target, a quarter copy of the reference's PMOS mirror. ``vint`` drives
 stage with a Miller capacitor of 0.6 pF and a 370 kOhm zero resistor, whose output ``vcmc`` moves
 both floating gates through Ccm1 and Ccm2 (eight units each, twice Cin). A 400 kOhm resistor Ra
 returns ``vcmc`` to the bias line, and its current trims MR, so at DC the loop settles where the pair
-current meets its target and ``vcmc`` stays within 100 mV of the bias line. While ``tie`` is high
+current meets its target and ``vcmc`` stays within about 100 mV of the bias line (93 mV below at slow_cold, 104 mV above at the ff_cold_high crossing). While ``tie`` is high
 ``vcmc`` is tied to the bias line with the gates and ``vint`` to a quarter replica of the output
 stage. The figures below are from ``signoff sim signoff/zinda.toml BENCH`` at the corner named, on
 the schematic unless stated. Building it met these failures.
