@@ -527,7 +527,8 @@ Noise with the loop
 We aim at 30 nV/rtHz at 1 MHz at every corner with the loop in place (own row ``noise_aim``), against
 40.7, 33.2 and 47.4 nV/rtHz at tt, slow_cold and fast_hot now (``signoff sim signoff/zinda.toml
 noise --schematic``). The aim is not met. Four changes were built and run on the schematics, and
-each that brought the noise under 30 broke the function row or the common-mode step. The row stays
+each that brought the noise under 30 broke the function row or the common-mode step. Two further
+runs located the cause in the gate resistors. The row stays
 open until the gates' excursion under large signals is bounded (architecture, "Large signals").
 
 Per-device contributions at 1 MHz (``.noise`` with one summary point per decade, referred to the
@@ -596,12 +597,31 @@ The changes, each run with ``signoff sim signoff/zinda.toml noise inverting cmst
    fast_hot. A switch strong enough to help also removes the loop's pole that Rz cancels, so the
    loop's crossover moves up while it conducts.
 
+Change 2's residual error sits on the gates, not on Ccm. At tt, 60 us after the step, cb1 and cb2
+have settled together while g1 and g2 stay 2.7 mV apart. In the first 3 us of the step the gate
+resistors carried 123 fC (MPS1) and 224 fC (MPS2), with peaks near 250 nA, while at rest they carry
+about 1 nA. Filtering the resistors' gate bias with 10 MOhm and 1 pF changed the error only from 18
+to 16.5 mV. Two more runs tested the gate resistors themselves on change 2:
+
+5. Ideal gate resistors (a behavioural current source per gate, about 1 nA at the bias line and
+   30 MOhm small-signal). Saturating both ways, the step up settled in 3.1, 12.1 and 1.6 us and the
+   step down in 22.9, 35.8 and 10.4 us (tt, slow_cold, fast_hot). Exponential below the bias line
+   as now but capped at 10 or 40 times their rest current above it, the step up settled in 3.0 to
+   11.7 us and 1.6 to 11.4 us. A bound near 40 times the rest current is enough for the up step.
+6. Transistor gate resistors of that kind: two PMOS in anti-series per gate, the one on the bias
+   line's side on the replica's bias as now and the one on the gate's side with its gate coupled to
+   the floating gate through 54 fF, so that its gate-source voltage holds during a fast excursion.
+   With an off PMOS biasing the coupled node, junction leakage lifted the gates 82 mV above the bias
+   line. With a PMOS at zero gate-source voltage instead the gates sat 1.0 mV above it at tt, the
+   step up settled in 8.9 us at tt, ended 9.1 mV off at fast_hot against a band of 8.5 mV, and no
+   operating point was found at slow_cold.
+
 The noise bench in these runs found a wrong operating point at slow_cold once: the analysis that
 passed the test of ``ready`` was the second, but the spectrum read was the first's. The bench now
 reads the spectrum of the run that passed, and also requires the follower's gain from the source to
 be within 10% of one at 10 kHz.
 
 Change 2 is the candidate. It meets the aim with room on the schematic and keeps every small-signal
-row we ran, but it needs the gates held near the bias line through a common-mode step. That is the
-same repair the step down and the wake-up need (architecture, "Large signals"), so the noise change
-waits for it, and the design is left as it was.
+row we ran, but it needs gate resistors whose current stays bounded when a gate moves above the bias
+line, which runs 5 and 6 show. That is part of the repair that the step down and the wake-up need
+(architecture, "Large signals"), so the noise change waits for it, and the design is left as it was.

@@ -88,8 +88,9 @@ drc-magic`) and our own measurement of LU.b and the wide-metal spacings (`make r
 Not met, and listed in `signoff/pending` with their figures: the step back down and the forward
 bias of the input well that it causes, the slow supply ramps, the own rows for the gain margin and
 the step overshoot (three recorded attempts, see the design notes), and the noise aim of
-30 nV/rtHz at 1 MHz (four recorded attempts). The noise aim waits for the same large-signal repair
-as the step down, because the Rk that meets it leaves a common-mode step unsettled. After pd falls the output
+30 nV/rtHz at 1 MHz (four recorded attempts). The Rk that meets the noise aim leaves a common-mode
+step unsettled through the gate resistors, so the aim waits for gate resistors bounded above the
+bias line, which the step down needs as well. After pd falls the output
 dips by up to 0.48 V for about 3 us before it settles; the datasheet states it.
 
 ## Use
