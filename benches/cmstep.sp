@@ -39,7 +39,8 @@ save out vdd inp inn ready xdut.vcmc xdut.ibias
 * The transient finds its own operating point at VDD-0.3 V, which can miss like the search above
 * and then starts from the state of its fallback, so the output before the step is checked against
 * the point that the search found, and the transient is run again with the search's pivot and gmin
-* settings in turn until it starts there. Its time-step tolerances are not changed.
+* settings in turn until it starts there. Each try first repeats the search's analysis, so the
+* transient's own search begins from that point. Its time-step tolerances are not changed.
 let attempt = 0
 let found = 0
 while attempt < 4 & found = 0
@@ -52,6 +53,7 @@ while attempt < 4 & found = 0
   if attempt = 3
     option gmin=1e-12
   end
+  op
   tran 10n 125u
   let attempt = attempt + 1
   let out_before = 0
