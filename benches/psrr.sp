@@ -6,7 +6,9 @@ Vsup sup 0 dc {vdd} ac 1
 Rsup sup vdd 0.5
 Vpd pdsrc 0 0
 Rpd pdsrc pd 1k
-Cready ready 0 10f
+* ready drives a gate whose drain current tells, after the AC run, that its own operating point
+* was found with ready high.
+Xready_load vdd ready 0 0 sg13_lv_nmos w=0.5u l=0.5u
 
 * FOLLOWER
 * The input is held at a fixed level, not at VDD-0.3 V, so that it does not carry the supply signal.
@@ -30,7 +32,37 @@ echo "dg1_mv = $&dg1"
 echo "dg2_mv = $&dg2"
 let ready_v = v(ready)
 echo "ready_v = $&ready_v"
-ac dec 10 1e-4 1e6
+
+* REJECTION
+* The AC analysis repeats its own operating point, which can miss as in the search (at slow_cold it
+* fell back to a transient state with the output 0.55 V below the supply), so it is run again, with
+* the search's settings in turn, until its point has ready high.
+let attempt = 0
+let found = 0
+while attempt < 8 & found = 0
+  if attempt = 1
+    option pivtol=1e-15 pivrel=1e-5
+  end
+  if attempt = 3
+    option pivtol=1e-13 pivrel=1e-3 gmin=1e-13
+  end
+  if attempt = 4
+    option gmin=1e-12 reltol=1e-4
+  end
+  if attempt = 6
+    option reltol=1e-3 abstol=1e-13
+  end
+  op
+  ac dec 10 1e-4 1e6
+  let attempt = attempt + 1
+  if @n.xready_load.nsg13_lv_nmos[ids] > 1e-6
+    let found = 1
+  end
+end
+if found = 0
+  echo "ERROR: no AC operating point with ready high in 8 attempts"
+  quit 1
+end
 let rejection = db(v(sup)/v(out))
 meas ac psrr_dc_db find rejection at=1e-3
 meas ac psrr_10khz_db find rejection at=1e4
