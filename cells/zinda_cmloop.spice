@@ -4,20 +4,20 @@
 * The sense current of M3s is turned round twice, so it sinks from the integrator against the
 * target, and a rise of the pair current lowers vint and lifts vcmc.
 XMD isns isns vdd vdd sg13_lv_pmos w=24u l=4u ng=12  ; diode for the sense current, 2 um fingers
-XMC nsense isns vdd vdd sg13_lv_pmos w=2u l=4u ng=1  ; 1:12 copy, sets the pair current at tt to that of the replica alone
-XMND nsense nsense nfoot1 vss sg13_lv_nmos w=4u l=8u ng=2
+XMC nsense isns vdd vdd sg13_lv_pmos w=8u l=4u ng=4  ; 1:3 copy, four times the 1:12 copy's current, so its noise on the error is half
+XMND nsense nsense nfoot1 vss sg13_lv_nmos w=16u l=8u ng=8
 XMNF1 nfoot1 pd_b vss vss sg13_lv_nmos w=1u l=0.13u
-XMNC vint nsense nfoot2 vss sg13_lv_nmos w=4u l=8u ng=2 ; drain near the diode's level, so the copy holds its ratio
+XMNC vint nsense nfoot2 vss sg13_lv_nmos w=16u l=8u ng=8 ; drain near the diode's level, so the copy holds its ratio
 XMNF2 nfoot2 pd_b vss vss sg13_lv_nmos w=1u l=0.13u
 
 * TARGET
-XMT vint vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=2     ; quarter of the reference mirror unit, the sense copy at the nominal pair current
+XMT vint vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=8    ; one reference mirror unit, the sense copy at the nominal pair current
 
 * OUTPUT STAGE
 * A common-source stage with Miller feedback keeps vint near one gate-source voltage above vss,
 * where both integrator inputs stay saturated, and drives vcmc from rail to rail.
-XCm vcmc cz cap_cmim w=20u l=20u                      ; 0.6 pF, crossover near 600 kHz, for PSRR+ at 100 kHz
-XRz cz vint vss rhigh w=0.5u l=135u b=0              ; 370 kOhm, zero near 700 kHz for the lag of the Rk path
+XCm vcmc cz cap_cmim w=40u l=40u                      ; 2.4 pF, crossover near 450 kHz, for PSRR+ at 100 kHz
+XRz cz vint vss rhigh w=0.5u l=440u b=0              ; 1.4 MOhm at tt, its zero cancels the Rk path's pole and tracks it, both rhigh on MIM
 XMCS vcmc vint csfoot vss sg13_lv_nmos w=8u l=1u ng=4
 XMCSF csfoot pd_b vss vss sg13_lv_nmos w=4u l=0.13u
 XMCL vcmc vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=8    ; 1 uA load, a copy of the reference mirror

@@ -22,10 +22,10 @@ XCin2d g2 inn cap_cmim w=17.52u l=28.86u
 * PAIR-CURRENT LOOP COUPLING
 * Eight units per side, twice Cin, so vcmc needs about 0.15 V for a 0.2 V common-mode step. The
 * units are interleaved with the Cin arrays, so Ccm1 and Ccm2 match to the unit. Each array returns
-* to vcmc through its own Rk, so near the unity-gain frequency Ccm floats with its gate and the
-* signal keeps most of the gate attenuation it had without the loop.
-XRk1 cb1 vcmc vss rhigh w=0.5u l=18.5u b=0           ; 50 kOhm, corner near 500 kHz with Ccm
-XRk2 cb2 vcmc vss rhigh w=0.5u l=18.5u b=0
+* to vcmc through its own Rk, whose corner with Ccm lies well below 100 kHz, so Ccm floats with its
+* gate over the signal band and the thermal current of Rk reaching the gate is small at 1 MHz.
+XRk1 cb1 vcmc vss rhigh w=0.5u l=590u b=0            ; 1.9 MOhm at tt, corner near 14 kHz with Ccm
+XRk2 cb2 vcmc vss rhigh w=0.5u l=590u b=0
 XCcm1a g1 cb1 cap_cmim w=17.52u l=28.86u
 XCcm1b g1 cb1 cap_cmim w=17.52u l=28.86u
 XCcm1c g1 cb1 cap_cmim w=17.52u l=28.86u
@@ -49,8 +49,18 @@ XCcm2h g2 cb2 cap_cmim w=17.52u l=28.86u
 * the floating gates at zero bias.
 XMPSr psg psg ibias ibias sg13_lv_pmos w=10u l=1u     ; replica diode of the gate resistors
 XMNps psg ncm vss vss sg13_lv_nmos w=0.15u l=20u      ; about 30 nA from the load's gate line
-XMPS1 g1 psg ibias ibias sg13_lv_pmos w=1.2u l=4u     ; 1:33 of the replica, near 30 MOhm, large for matching
-XMPS2 g2 psg ibias ibias sg13_lv_pmos w=1.2u l=4u
+XMPS1 xl1 psg ibias ibias sg13_lv_pmos w=1.2u l=4u    ; 1:33 of the replica, near 30 MOhm, large for matching
+XMPS2 xl2 psg ibias ibias sg13_lv_pmos w=1.2u l=4u
+
+* GATE CURRENT LIMITERS
+* A gate lifted above the bias line turns its PMOS resistor on exponentially, and a common-mode step
+* up would leave a differential charge on the gates while the loop pulls them back through Rk. An
+* NMOS in series, its gate a diode's level above the bias line, caps that current near the diode's
+* 10 to 30 nA, about 20 times the resistor's rest current, and leaves the resistance at rest alone.
+XMLa1 g1 gnl xl1 vss sg13_lv_nmos w=4u l=1u           ; matched to the diode, near 1 MOhm in series at rest
+XMLa2 g2 gnl xl2 vss sg13_lv_nmos w=4u l=1u
+XMLd gnl gnl ibias vss sg13_lv_nmos w=4u l=1u
+XMLs gnl ibias vdd vdd sg13_lv_pmos w=0.3u l=4u       ; about 1:80 of MR
 
 * TIES
 XMTn1 g1 tie ibias vss sg13_lv_nmos w=4u l=2u         ; long channel still conducts at the bias line at slow_cold

@@ -15,7 +15,7 @@ XMTn3 gn tie vrn vss sg13_lv_nmos w=4u l=2u         ; as the pair ties
 XMTp3 gn tie_b vrn vrn sg13_lv_pmos w=4u l=1u
 
 * COMPENSATION
-XCc1 o1 c1 cap_cmim w=44u l=44u                       ; 2.9 pF, unity gain at 3.3 to 5.6 MHz over the corners
+XCc1 o1 c1 cap_cmim w=47u l=47u                       ; 3.3 pF, unity gain at 3.4 to 4.8 MHz over the corners
 XRz1 c1 out vss rppd w=1u l=24u b=0                   ; 6 kOhm, its zero keeps 48 deg at fast_hot with the core extracted
 Cp_cc1 c1 vss 100f
 XCc2 x2 c2 cap_cmim w=56u l=56u                       ; 4.7 pF, larger than Cc1 so the inner loop keeps the output pair damped
