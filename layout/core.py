@@ -467,21 +467,25 @@ def draw_input():
     rect(cell, METAL2, 0, pair_row + 0.85, mr.x1, pair_row + 1.15)
 
     # GATE ROW
-    # pseudo-resistors and ties in matched pairs with dummies, the replica MPSr and the pull-up MUp
+    # pseudo-resistors and ties in matched pairs with dummies, the replica MPSr, the pull-up MUp and
+    # the limiters MLa1, MLa2 and MLd
     gate_row = 27.5
     (mnps,) = row(cell, "nmos", 0.5, gate_row, [(0.15, 20, 1)])
     bias = row(cell, "pmos", 23.24, gate_row, [(10, 1, 1)] + [(1.2, 4, 1)] * 4 + [(4, 1, 1)] * 4)
     mpsr, resistors, tie_p = bias[0], bias[1:5], bias[5:9]
     tie_n = row(cell, "nmos", 55.56, gate_row, [(4, 2, 1)] * 4)
     (mup,) = row(cell, "pmos", 69.5, gate_row, [(1, 0.13, 1)])
+    limiters = row(cell, "nmos", 73.6, gate_row, [(4, 1, 1)] * 3)  # 1 um from the tap's nBuLay for NBL.e
+    mla1, mla2, mld = limiters
     straps = {}
     rect(cell, NWELL, 22.74, gate_row - 0.5, 54.06, gate_row + 12.6)
     implant(cell, PSD, bias, 0.18)
     well_tap = tap(cell, "ntap1", 23.24, gate_row + 11.1, 30.32, horizontal=True, width=1.0)
-    rect(cell, NWELL, 69.0, gate_row - 0.5, 72.5, gate_row + 3.5)
+    rect(cell, NWELL, 69.0, gate_row - 0.5, 72.5, gate_row + 4.7)
     supply = tap(cell, "ntap1", 69.5, gate_row + 2.0, 2.5, horizontal=True, width=1.0)
     tap(cell, "ptap1", -3.2, gate_row - 3.9, 71.2, horizontal=True)
     g1, ibias, g2 = gate_row - 0.8, gate_row - 1.6, gate_row - 2.4  # ibias between the gate rails
+    xl1, xl2 = gate_row - 3.6, gate_row - 3.0  # under the gate rails, over the substrate tap
 
     for mos in (resistors[0], resistors[3], tie_p[0], tie_p[3]):
         dummy_tie(cell, mos)
@@ -491,7 +495,7 @@ def draw_input():
         for index in (0, 1):
             stretch(cell, mos, index, gate_row - 3.6)
     stretch(cell, mnps, 0, gate_row - 3.6)
-    for pairs in (resistors[1:3], tie_p[1:3], tie_n[1:3]):
+    for pairs in (tie_p[1:3], tie_n[1:3]):
         straps[pairs[0]] = common_gate(cell, pairs)
         rail(cell, pairs[0], [1], g1)
         rail(cell, pairs[1], [1], g2)
@@ -499,9 +503,35 @@ def draw_input():
             rail(cell, mos, [0], ibias)
     rail(cell, mpsr, [0], ibias)
     rail(cell, mup, [1], ibias)
-    rect(cell, METAL2, 23.24, ibias - 0.15, 78.35, ibias + 0.15)
-    rect(cell, METAL2, 7.8, g1 - 0.15, 62.2, g1 + 0.15)
-    rect(cell, METAL2, 39.34, g2 - 0.15, 64.4, g2 + 0.15)
+    rect(cell, METAL2, 23.24, ibias - 0.15, mld.x(1) + 0.145, ibias + 0.15)
+    rect(cell, METAL2, 7.8, g1 - 0.15, mla1.x(1) + 0.145, g1 + 0.15)
+    rect(cell, METAL2, 39.34, g2 - 0.15, mla2.x(1) + 0.145, g2 + 0.15)
+
+    # gate resistors out to the limiters
+    # The drains of MPS1 and MPS2 are their left stripes, clear of the g2 rail. Each steps down to
+    # its own rail on Metal2, because Metal1 that low would touch the substrate tap.
+    straps[resistors[1]] = common_gate(cell, resistors[1:3])
+    for mos, limiter, level in ((resistors[1], mla1, xl1), (resistors[2], mla2, xl2)):
+        rail(cell, mos, [1], ibias)
+        rail(cell, mos, [0], g2)
+        rect(cell, METAL2, mos.x(0) - 0.15, level - 0.15, mos.x(0) + 0.15, g2 + 0.15)
+        rail(cell, limiter, [0], level)
+        rect(cell, METAL2, mos.x(0) - 0.15, level - 0.15, limiter.x(0) + 0.145, level + 0.15)
+    rail(cell, mla1, [1], g1)
+    rail(cell, mla2, [1], g2)
+    rail(cell, mld, [1], ibias)
+
+    # limiter gate line
+    # MLs sits in the pull-up's well, raised above the tie line, with its source on the well tap
+    gnl = common_gate(cell, limiters)
+    stretch(cell, mld, 0, gnl[1] + 0.1)
+    mls = Mos(cell, "pmos", 70.0, gate_row + 5.5, w="0.3u", l="4u", ng="1")
+    rect(cell, NWELL, 69.0, gate_row + 4.7, mls.x1 + 0.5, gate_row + 6.9)
+    stretch(cell, mls, 0, supply[3] - 0.1)
+    stretch(cell, mls, 1, gnl[1] + 0.1)
+    mls_gate = gate(cell, mls)
+    stretch(cell, mld, 1, mls_gate[3])
+    rect(cell, METAL1, mls_gate[0], mls_gate[1], mld.stripes[1][2], mls_gate[3])
 
     # replica diode and its feed
     psg = gate(cell, mpsr)
@@ -726,23 +756,40 @@ def draw_input():
     rect(cell, METAL5, 61.66, cross - 0.2, 62.46, upper - 0.06)
     rect(cell, METAL4, 60.61, track + 0.42, 61.01, cross + 0.2)
     rect(cell, METAL4, 57.66, cross - 0.2, 61.01, cross + 0.2)
+    stack(cell, 60.81, track + 0.42, 4, 5)
     stack(cell, 58.06, cross, 4, 5)
     rect(cell, METAL5, 57.66, cross - 0.2, 58.46, upper - 0.06)
 
     # LOOP RESISTORS
-    # Rk2 (cb2) and Rk1 (cb1) side by side in the centre gap of the lower band, their cb heads on the
-    # middle channel's strips and their vcmc heads joined below
-    length = 18.5
-    body = track + 0.42 - length - 0.28
+    # Rk1 (A) and Rk2 (B) as twenty rhigh segments each above the array, mirrored about the centre
+    # gap with a dummy at each end. The cb heads drop onto the Ccm strips along the top, and the
+    # vcmc heads meet in the middle and run down the centre gap to the ties.
+    body, length = upper + 62.0, 29.5
+    order = "D" + "A" * 20 + "B" * 20 + "D"
     segment = device("rhigh", w="0.5u", l=f"{length:g}u", b="0")
-    for x in (59.06, 60.56):
+    heads = []
+    for index in range(len(order)):
+        x = 29.06 + 1.5 * index
         place(cell, segment, x, body)
         rect(cell, EXTBLOCK, x - 0.2, body, x + 0.7, body + length)
         rect(cell, NSD, x - 0.18, body, x + 0.68, body + length)
-        stack(cell, x + 0.25, track + 0.42, 1, 5)
-    rect(cell, METAL1, 59.08, body - 0.41, 61.04, body - 0.15)
+        heads.append(((x + 0.02, body - 0.41, x + 0.48, body - 0.15),
+                      (x + 0.02, body + length + 0.15, x + 0.48, body + length + 0.41)))
+    for index in range(1, len(order) - 2):
+        ha, hb = heads[index][index % 2], heads[index + 1][index % 2]
+        rect(cell, METAL1, ha[0], ha[1], hb[2], hb[3])
+    strip = upper + 60.7
+    for index in (1, len(order) - 2):
+        x0, _, x1, y1 = heads[index][0]
+        rect(cell, METAL1, x0, strip - 0.2, x1, y1)
+        stack(cell, (x0 + x1) / 2, strip, 1, 5)
     stack(cell, 60.06, body - 0.28, 1, 3)
     rect(cell, METAL3, 59.91, vcmc - 0.15, 60.21, body - 0.28)
+    # The dummies are tied to the substrate by taps of their own, because no vss metal reaches the top.
+    for index, x in ((0, 27.06), (len(order) - 1, 92.28)):
+        tie = tap(cell, "ptap1", x, body - 0.41, length + 0.82)
+        for x0, y0, x1, y1 in heads[index]:
+            rect(cell, METAL1, min(tie[0], x0), y0, max(tie[2], x1), y1)
 
     # GATE, WELL AND BIAS WIRING
     strap_y = pair_row + 6.37
