@@ -42,7 +42,7 @@ crossings: layout
 
 # The benches that show the buffer doing its job at tt, without the mismatch rows. Each of their
 # rows is met at tt, so the exit status is signoff's own.
-TYPICAL := inverting openloop power wake pd psrr cmrr cmloop
+TYPICAL := inverting openloop noise power wake pd psrr cmrr cmloop
 typical: layout
 	signoff sim -j 4 signoff/zinda.toml $(TYPICAL) --corner tt --samples 0
 

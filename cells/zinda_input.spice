@@ -55,12 +55,12 @@ XMPS2 xl2 psg ibias ibias sg13_lv_pmos w=1.2u l=4u
 * GATE CURRENT LIMITERS
 * A gate lifted above the bias line turns its PMOS resistor on exponentially, and a common-mode step
 * up would leave a differential charge on the gates while the loop pulls them back through Rk. An
-* NMOS in series, its gate a diode's level above the bias line, caps that current near the diode's
-* 10 to 30 nA, about 20 times the resistor's rest current, and leaves the resistance at rest alone.
-XMLa1 g1 gnl xl1 vss sg13_lv_nmos w=4u l=1u           ; matched to the diode, near 1 MOhm in series at rest
+* NMOS in series, its gate a diode's level above the bias line, caps that current at the diode's 2 to
+* 11 nA over the corners, a few times the resistor's rest current, and adds 3 to 12 MOhm at rest.
+XMLa1 g1 gnl xl1 vss sg13_lv_nmos w=4u l=1u           ; matched to the diode
 XMLa2 g2 gnl xl2 vss sg13_lv_nmos w=4u l=1u
 XMLd gnl gnl ibias vss sg13_lv_nmos w=4u l=1u
-XMLs gnl ibias vdd vdd sg13_lv_pmos w=0.3u l=4u       ; about 1:80 of MR
+XMLs gnl ibias vdd vdd sg13_lv_pmos w=0.3u l=4u       ; 5 nA at tt, a small copy of MR with its well on vdd
 
 * TIES
 XMTn1 g1 tie ibias vss sg13_lv_nmos w=4u l=2u         ; long channel still conducts at the bias line at slow_cold
