@@ -48,46 +48,49 @@ Each figure is given at its worst corner. The sources are:
 
 The runs are ``signoff sim signoff/zinda.toml BENCH --corner CORNER`` for the rows of the
 specification and the own rows, and ``signoff sim datasheet/datasheet.toml BENCH --corner CORNER``
-(``make datasheet``) for the figures without a limit. Mismatch rows use signoff's fixed seeds.
+(``make datasheet``) for the figures without a limit. Mismatch rows use signoff's fixed seeds. The
+figures without a limit (output swing, input range, input bias current, settling, slew and PSRR+ at
+1 MHz) were made before the noise change and have not been run again since, so they describe the
+loop with Rk of 50 kOhm.
 
 ================================================================  ==================  ===========================  ===================  ============================  ================
 Figure                                                            Limit               Worst                        At                   Source                        Bench
 ================================================================  ==================  ===========================  ===================  ============================  ================
-Gain error, inverting at -1, 400 mVpp at 100 kHz                  at most 1%          0.23%                        fast_hot             extracted core                inverting
-DC open-loop gain                                                 at least 60 dB      67.0 dB                      fast_hot             extracted core                openloop
-Unity-gain bandwidth into 33 pF                                   at least 3 MHz      3.42 MHz                     slow_cold            extracted core                openloop
-Unity-gain bandwidth, 20 mismatch samples                         at least 3 MHz      3.20 MHz                     slow_cold            extracted core                openloop
-Phase margin                                                      at least 45 deg     57.5 deg                     fast_hot             extracted core                openloop
-Phase margin, 20 mismatch samples                                 at least 45 deg     56.6 deg                     fast_hot             extracted core                openloop
-Input noise at 1 MHz                                              at most 70 nV/rtHz  47.5 nV/rtHz                 fast_hot             extracted core                noise
-Input noise at 1 MHz, the design's aim (own row, not met)         at most 30 nV/rtHz  47.5 nV/rtHz                 fast_hot             extracted core                noise
-Offset sigma, 30 mismatch samples                                 at most 4 mV        3.43 mV                      slow_cold            extracted core                offset
-Wake-up to 1% as a follower                                       at most 20 us       10.0 us                      slow_cold            extracted core                wake
-Power-up to 1%, 1 us and 100 us ramps                             at most 20 us       9.46 us                      fast_hot             extracted core                powerup
-Reference start-up to 1%                                          at most 20 us       9.41 us                      fast_hot             extracted core                powerup
+Gain error, inverting at -1, 400 mVpp at 100 kHz                  at most 1%          0.36%                        fast_hot             extracted core                inverting
+DC open-loop gain                                                 at least 60 dB      66.9 dB                      fast_hot             extracted core                openloop
+Unity-gain bandwidth into 33 pF                                   at least 3 MHz      3.24 MHz                     slow_cold            extracted core                openloop
+Unity-gain bandwidth, 20 mismatch samples                         at least 3 MHz      3.06 MHz                     slow_cold            extracted core                openloop
+Phase margin                                                      at least 45 deg     53.1 deg                     fast_hot             extracted core                openloop
+Phase margin, 20 mismatch samples                                 at least 45 deg     52.2 deg                     fast_hot             extracted core                openloop
+Input noise at 1 MHz                                              at most 70 nV/rtHz  23.7 nV/rtHz                 fast_hot             extracted core                noise
+Input noise at 1 MHz, the design's aim (own row)                  at most 30 nV/rtHz  23.7 nV/rtHz                 fast_hot             extracted core                noise
+Offset sigma, 30 mismatch samples                                 at most 4 mV        2.83 mV                      slow_cold            extracted core                offset
+Wake-up to 1% as a follower                                       at most 20 us       9.01 us                      slow_cold            extracted core                wake
+Power-up to 1%, 1 us and 100 us ramps                             at most 20 us       10.8 us                      tt                   extracted core                powerup
+Reference start-up to 1%                                          at most 20 us       10.8 us                      tt                   extracted core                powerup
 Power-down current at 0.95 V, ff, 85 C                            at most 0.5 uA      0.20 uA                      fast_hot             extracted core                pd
-Quiescent power at 0.8 V, tt, 27 C                                at most 130 uW      123 uW                       tt                   extracted core                power
-DC PSRR+ (stretch)                                                at least 30 dB      67.1 dB                      fast_hot             extracted core                psrr
-Model's input noise at 1 MHz against .noise                       at most 15%         1.8%                         tt                   model against extracted core  model
-THD on the model, inverting at -1, 400 mVpp at 100 kHz (stretch)  at most 0.3%        0.046%                       slow_cold            model                         model
-Common-mode step of 0.2 V up to 1% (own row)                      at most 20 us       2.72 us                      slow_cold            extracted core                cmstep
-CMRR at DC (own row)                                              at least 60 dB      67.3 dB                      fast_hot             extracted core                cmrr
-CMRR at 10 kHz (own row)                                          at least 55 dB      61.9 dB                      slow_cold            extracted core                cmrr
-CMRR at 100 kHz (own row)                                         at least 26 dB      33.4 dB                      slow_cold            extracted core                cmrr
-PSRR+ at 10 kHz (own row)                                         at least 55 dB      61.2 dB                      slow_cold            extracted core                psrr
-PSRR+ at 100 kHz (own row)                                        at least 26 dB      27.3 dB                      slow_cold            extracted core                psrr
-Pair-current loop, phase margin (own row)                         at least 60 deg     65.3 deg                     fast_hot             extracted core                cmloop
-Pair-current loop, phase margin, 20 samples (own row)             at least 60 deg     64.6 deg                     fast_hot             extracted core                cmloop
-Pair-current loop, gain margin (own row)                          at least 10 dB      16.5 dB                      slow_cold            extracted core                cmloop
-Pair-current loop, gain margin, 20 samples (own row)              at least 10 dB      15.8 dB                      slow_cold            extracted core                cmloop
-Common-mode step of 0.2 V back down (own row, not met)            at most 20 us       none: 26 mV off after 60 us  slow_cold            extracted core                cmstep_down
-Input well forward bias during the steps (own row, not met)       at most 400 mV      781 mV                       tt                   extracted core                cmstep
-Power-up to 1%, 300 us and 1 ms ramps (own row, not met)          at most 20 us       none: 68 mV off at 1 ms      slow_cold            extracted core                powerup
-Gain margin (own row, not met)                                    at least 10 dB      9.57 dB                      fast_hot             extracted core                openloop
-Gain margin, 20 mismatch samples (own row, not met)               at least 10 dB      8.40 dB                      slow_cold            extracted core                openloop
-Overshoot of a 10 mV follower step (own row, not met)             at most 25%         39%                          fast_hot             extracted core                step
-THD on the transistors, as the model's row                        none                0.113%                       slow_cold            extracted core                model
-Systematic offset                                                 none                0.43 mV                      fast_hot             extracted core                model
+Quiescent power at 0.8 V, tt, 27 C                                at most 130 uW      124 uW                       tt                   extracted core                power
+DC PSRR+ (stretch)                                                at least 30 dB      67.5 dB                      fast_hot             extracted core                psrr
+Model's input noise at 1 MHz against .noise                       at most 15%         4.8%                         slow_cold            model against extracted core  model
+THD on the model, inverting at -1, 400 mVpp at 100 kHz (stretch)  at most 0.3%        0.018%                       slow_cold            model                         model
+Common-mode step of 0.2 V up to 1% (own row)                      at most 20 us       12.0 us                      slow_cold            extracted core                cmstep
+CMRR at DC (own row)                                              at least 60 dB      67.7 dB                      fast_hot             extracted core                cmrr
+CMRR at 10 kHz (own row)                                          at least 55 dB      63.2 dB                      slow_cold            extracted core                cmrr
+CMRR at 100 kHz (own row)                                         at least 26 dB      29.9 dB                      slow_cold            extracted core                cmrr
+PSRR+ at 10 kHz (own row)                                         at least 55 dB      59.8 dB                      slow_cold            extracted core                psrr
+PSRR+ at 100 kHz (own row)                                        at least 26 dB      29.1 dB                      slow_cold            extracted core                psrr
+Pair-current loop, phase margin (own row)                         at least 60 deg     73.1 deg                     tt                   extracted core                cmloop
+Pair-current loop, phase margin, 20 samples (own row)             at least 60 deg     72.9 deg                     tt                   extracted core                cmloop
+Pair-current loop, gain margin (own row)                          at least 10 dB      14.8 dB                      tt                   extracted core                cmloop
+Pair-current loop, gain margin, 20 samples (own row)              at least 10 dB      14.7 dB                      tt                   extracted core                cmloop
+Common-mode step of 0.2 V back down (own row, not met)            at most 20 us       36.9 us                      slow_cold            extracted core                cmstep_down
+Input well forward bias during the steps (own row, not met)       at most 400 mV      780 mV                       tt                   extracted core                cmstep
+Power-up to 1%, 300 us and 1 ms ramps (own row, not met)          at most 20 us       none: 109 mV off at 1 ms     slow_cold            extracted core                powerup
+Gain margin (own row, not met)                                    at least 10 dB      9.46 dB                      fast_hot             extracted core                openloop
+Gain margin, 20 mismatch samples (own row, not met)               at least 10 dB      8.65 dB                      slow_cold            extracted core                openloop
+Overshoot of a 10 mV follower step (own row, not met)             at most 25%         40.5%                        fast_hot             extracted core                step
+THD on the transistors, as the model's row                        none                0.089%                       slow_cold            extracted core                model
+Systematic offset                                                 none                0.44 mV                      fast_hot             extracted core                model
 Output swing into 33 pF, gain within 1%                           none                VDD-0.088 V to 0.076 V       fast_hot             extracted core                swing
 Output swing into 10 kOhm to VDD/2                                none                VDD-0.095 V to 0.105 V       fast_hot             extracted core                swing
 Input range with loop gain of at least 60 dB                      none                VDD-0.658 V to VDD-0.166 V   fast_hot             extracted core                cmrange
@@ -112,61 +115,63 @@ high-impedance sources the input range is bounded by that current before the gai
 Figures by corner
 -----------------
 
-From the extracted core in one ``signoff run signoff/zinda.toml``, or from the model where the row
-says so.
+From the extracted core in one ``signoff run signoff/zinda.toml`` on the design with the noise
+change, or from the model where the row says so.
 
-=============================================  ======  =========  ========  =======
-Figure                                         tt      slow_cold  fast_hot  Unit
-=============================================  ======  =========  ========  =======
-Gain error at -1, 100 kHz                      0.15    0.043      0.23      %
-DC open-loop gain                              67.0    67.3       67.0      dB
-Unity-gain bandwidth                           3.90    3.42       4.54      MHz
-Phase margin                                   62.7    67.1       57.5      deg
-Gain margin                                    10.1    9.89       9.57      dB
-Input noise at 10 kHz                          204     143        266       nV/rtHz
-Input noise at 100 kHz                         76.6    77.6       72.6      nV/rtHz
-Input noise at 1 MHz                           41.1    33.7       47.5      nV/rtHz
-Offset sigma, 30 samples                       3.13    3.43       2.70      mV
-Wake-up to 1%                                  6.18    10.0       7.41      us
-Power-up to 1%, worst of 1 us and 100 us       6.60    8.80       9.46      us
-DC PSRR+                                       68.1    74.3       67.1      dB
-PSRR+ at 100 kHz                               29.2    27.3       31.0      dB
-CMRR at DC                                     72.2    80.0       67.3      dB
-CMRR at 10 kHz                                 63.6    61.9       63.8      dB
-CMRR at 100 kHz                                35.2    33.4       35.7      dB
-Pair-current loop crossover                    588     553        545       kHz
-Pair-current loop phase margin                 67.5    73.2       65.2      deg
-Pair-current loop gain margin                  17.2    16.5       18.8      dB
-``vcmc`` at rest from the bias line            -9      -91        46        mV
-Common-mode step of 0.2 V up to 1%             0.67    2.72       0.76      us
-Overshoot of a 10 mV follower step             24      18         39        %
-Model's noise error at 1 MHz                   1.8     0.8        0.2       %
-THD at -1, 400 mVpp, 100 kHz, model            0.032   0.046      0.018     %
-THD at -1, 400 mVpp, 100 kHz, transistors      0.067   0.113      0.036     %
-=============================================  ======  =========  ========  =======
+=========================================  =====  =========  ========  =======
+Figure                                     tt     slow_cold  fast_hot  Unit
+=========================================  =====  =========  ========  =======
+Gain error at -1, 100 kHz                  0.13   0.12       0.36      %
+DC open-loop gain                          67.0   67.2       66.9      dB
+Unity-gain bandwidth                       3.75   3.24       4.55      MHz
+Phase margin                               61.0   66.7       53.1      deg
+Gain margin                                10.07  9.88       9.46      dB
+Input noise at 10 kHz                      297    264        320       nV/rtHz
+Input noise at 100 kHz                     60.5   47.0       80.6      nV/rtHz
+Input noise at 1 MHz                       23.2   21.4       23.7      nV/rtHz
+Offset sigma, 30 samples                   2.60   2.83       2.26      mV
+Wake-up to 1%                              5.37   9.01       7.38      us
+Power-up to 1%, worst of 1 us and 100 us   10.8   7.68       9.46      us
+DC PSRR+                                   68.4   74.2       67.5      dB
+PSRR+ at 10 kHz                            59.8   59.8       60.8      dB
+PSRR+ at 100 kHz                           30.7   29.1       30.4      dB
+CMRR at DC                                 72.4   80.2       67.7      dB
+CMRR at 10 kHz                             65.9   63.2       66.4      dB
+CMRR at 100 kHz                            31.7   29.9       31.5      dB
+Pair-current loop crossover                434    385        329       kHz
+Pair-current loop phase margin             73.1   73.9       76.9      deg
+Pair-current loop gain margin              14.8   14.8       18.1      dB
+``vcmc`` at rest from the bias line        -13    -96        42        mV
+Common-mode step of 0.2 V up to 1%         3.14   12.0       1.67      us
+Common-mode step of 0.2 V back down to 1%  23.0   36.9       10.3      us
+Overshoot of a 10 mV follower step         28.7   21.6       40.5      %
+Model's noise error at 1 MHz               3.1    4.8        0.2       %
+THD at -1, 400 mVpp, 100 kHz, model        0.014  0.018      0.012     %
+THD at -1, 400 mVpp, 100 kHz, transistors  0.052  0.089      0.029     %
+=========================================  =====  =========  ========  =======
 
 Known limitations
 -----------------
 
-- A common-mode step of 0.2 V up is held by the pair-current loop and settles within 2.7 us. The
-  step back down does not settle: the pair's current surges before the loop acts, the output falls
-  to vss within 0.1 us, and the gates keep a differential charge, so 60 us later the output is
-  20 mV (tt), 26 mV (slow_cold) and 10 mV (fast_hot) from its value. During that step the inn well
-  is forward-biased 0.75 to 0.78 V. The own rows ``cm_step_down`` and ``well_forward`` are not met.
-  Up steps larger than 0.2 V leave more than 1% at slow_cold (8.3 mV for 0.25 V, schematic).
-- On a supply ramp slower than about 7.5 mV/us ``ready`` can rise before the ramp ends. With the
-  loop, 300 us and 1 ms ramps settle at tt, but the output is 68 mV off 40 us after a 1 ms ramp at
-  slow_cold and 12 mV off after a 300 us ramp at fast_hot (own row ``powerup_slow``).
-- The input noise has a plateau near 75 nV/rtHz from 100 to 300 kHz at tt, the thermal noise of the
-  loop's Rk reaching the gates through Ccm. It falls to 41 nV/rtHz at 1 MHz and to its least,
-  about 26 nV/rtHz, near 3 MHz (``doc/noise.png``). The aim of 30 nV/rtHz at 1 MHz at every corner
-  is not met (own row ``noise_aim``). A larger Rk meets it on the schematic but leaves a 0.2 V
-  common-mode step 17 to 18 mV off after 60 us, so it waits for the large-signal repair.
-- After pd falls, the output first dips from its power-down level for about 3 us, by 363 to 478 mV,
-  because the output stage's sink comes up before its source. It then settles within the wake-up
-  row. A load must tolerate the output near vss for that time.
-- The gain margin (9.6 dB at fast_hot, 8.4 dB worst sample) and the overshoot of a 10 mV step (39%
-  at fast_hot) miss the own rows after three recorded attempts (design notes, gain margin).
+- A common-mode step of 0.2 V up is held by the pair-current loop and settles within 12.0 us
+  (slow_cold). The step back down settles in 10.3 us at fast_hot but in 23.0 us at tt and 36.9 us
+  at slow_cold: the pair's current surges before the loop acts, the output falls to vss within
+  0.1 us, and the output's excursion leaves the gates apart. During that step the inn well is
+  forward-biased 0.75 to 0.78 V. The own rows ``cm_step_down`` and ``well_forward`` are not met.
+- On a supply ramp slower than about 7.5 mV/us ``ready`` can rise before the ramp ends, and the
+  gates keep the difference they have then. The output is 17.3 and 18.8 mV off 40 us after a 300 us
+  and a 1 ms ramp at tt, 109 mV off after a 1 ms ramp at slow_cold, and 19.8 and 8.1 mV off after
+  300 us and 1 ms ramps at fast_hot (own row ``powerup_slow``). Only the 300 us ramp at slow_cold
+  settles.
+- The input noise is 23.2 nV/rtHz at 1 MHz at tt and about 60 nV/rtHz at 100 kHz, but it rises
+  below the loop's Rk corner near 14 kHz, to about 300 nV/rtHz at 10 kHz, where Rk's thermal noise
+  reaches the gates through Ccm (``doc/noise.png``).
+- After pd falls, the output first dips from its power-down level for about 3 us, by 376 mV (tt),
+  709 mV (slow_cold, from 0.71 V to vss) and 464 mV (fast_hot), because the output stage's sink
+  comes up before its source. It then settles within the wake-up row. A load must tolerate the
+  output near vss for that time.
+- The gain margin (9.46 dB at fast_hot, 8.65 dB worst sample) and the overshoot of a 10 mV step
+  (40.5% at fast_hot) miss the own rows after three recorded attempts (design notes, gain margin).
 
 Curves
 ------
@@ -213,7 +218,7 @@ Drawn cells
 Cell         Size
 ===========  =====================
 zinda_ref    53.7 x 54.5 um
-zinda_input  130.1 x 180.8 um
+zinda_input  130.1 x 211.7 um
 ===========  =====================
 
 Both are clean in the kit's KLayout DRC and in Magic's, match their schematics in netgen LVS and

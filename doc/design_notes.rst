@@ -412,6 +412,10 @@ pair-current loop named under slow supply ramps.
 Pair-current loop
 -----------------
 
+This section describes the loop as first built. The noise change (noise with the loop, below)
+later raised Rk to 1.9 MOhm, made the sense copy 1:3, Cm 2.4 pF and Rz 1.4 MOhm, raised Cc1 to
+3.3 pF and put a limiter in series with each gate resistor.
+
 The loop holds the pair's summed current against common mode and supply in band. M3s, one finger
 of M3, senses the summed current from ``ncm``. ``zinda_cmloop`` turns the sense current round twice
 (a PMOS diode, a 1:12 copy and an NMOS mirror), so it sinks from the integrator node ``vint``
@@ -419,7 +423,8 @@ against a target, a quarter copy of the reference's PMOS mirror. ``vint`` drives
 stage with a Miller capacitor of 0.6 pF and a 370 kOhm zero resistor, whose output ``vcmc`` moves
 both floating gates through Ccm1 and Ccm2 (eight units each, twice Cin). A 400 kOhm resistor Ra
 returns ``vcmc`` to the bias line, and its current trims MR, so at DC the loop settles where the pair
-current meets its target and ``vcmc`` stays within about 100 mV of the bias line (93 mV below at slow_cold, 104 mV above at the ff_cold_high crossing). While ``tie`` is high
+current meets its target and ``vcmc`` stays within about 100 mV of the bias line (93 mV below at
+slow_cold, 104 mV above at the ff_cold_high crossing). While ``tie`` is high
 ``vcmc`` is tied to the bias line with the gates and ``vint`` to a quarter replica of the output
 stage. The figures below are from ``signoff sim signoff/zinda.toml BENCH`` at the corner named, on
 the schematic unless stated. Building it met these failures.
@@ -524,15 +529,16 @@ schematics there.
 Noise with the loop
 -------------------
 
-We aim at 30 nV/rtHz at 1 MHz at every corner with the loop in place (own row ``noise_aim``), against
-40.7, 33.2 and 47.4 nV/rtHz at tt, slow_cold and fast_hot now (``signoff sim signoff/zinda.toml
-noise --schematic``). The aim is not met. Four changes were built and run on the schematics, and
-each that brought the noise under 30 broke the function row or the common-mode step. Two further
-runs located the cause in the gate resistors. The row stays
-open until the gates' excursion under large signals is bounded (architecture, "Large signals").
+We aim at 30 nV/rtHz at 1 MHz at every corner with the loop in place (own row ``noise_aim``). With
+Rk of 50 kOhm the buffer gave 40.7, 33.2 and 47.4 nV/rtHz at tt, slow_cold and fast_hot
+(``signoff sim signoff/zinda.toml noise --schematic``, 41.1, 33.7 and 47.5 with the core extracted).
+The loop now returns each Ccm array through an Rk of 590 um of rhigh, and an NMOS in series with each
+gate resistor bounds its current above the bias line. The buffer gives 23.2, 21.4 and 23.7
+nV/rtHz with the core extracted, and every locked row and loop row is still met. Six changes were run
+on the way, listed below with the analysis that led to the seventh.
 
-Per-device contributions at 1 MHz (``.noise`` with one summary point per decade, referred to the
-input, schematic) show three groups of about the same weight.
+Per-device contributions at 1 MHz with Rk of 50 kOhm (``.noise`` with one summary point per decade,
+referred to the input, schematic) show three groups of about the same weight.
 
 =================================  ======================  ======================
 Source                             tt (nV/rtHz)            fast_hot (nV/rtHz)
@@ -545,51 +551,56 @@ Total                              40.7                    47.4
 =================================  ======================  ======================
 
 - Rk's thermal current reaches each gate through Ccm, uncorrelated between the sides.
-- The pair's share is high because near 1 MHz Ccm only half floats (the Rk corner is 0.53 MHz), so
-  the gate attenuation is below its 0.75.
+- The pair's share is high because near 1 MHz Ccm only half floats (the Rk corner is 0.43 MHz at
+  tt), so the gate attenuation is below its 0.75.
 - The loop's own noise moves both gates together, but stage 2 turns it into a differential signal
-  above the ``ncm`` filter's corner (160 kHz), because M5a follows o1 while M5b sees ``ncm``
+  above the ``ncm`` filter's corner (142 kHz at tt), because M5a follows o1 while M5b sees ``ncm``
   filtered.
 
 A larger Rk lowers all three at once. Its noise current falls as 1/sqrt(Rk), Ccm floats at 1 MHz,
-and the Rk-Ccm pole on the loop's path filters the loop's noise before it reaches the gates. A fit
-of the form a/Rk + b to runs at 50 and 400 kOhm puts the least Rk for the aim near 250 kOhm at
-fast_hot (the 400 kOhm runs used the 1:12 sense copy of the loop as built and gave 22.6 nV/rtHz at
-tt and 25.5 at fast_hot). Two other rows bound Rk, though.
+and the Rk-Ccm pole on the loop's path filters the loop's noise before it reaches the gates. Two
+other rows bound Rk, and the loop's compensation must follow it.
 
 - Function (gain error at 100 kHz at most 1%). Rk and Ccm make a doublet in the gate attenuation, a
-  zero at 1/(2π·Rk·Ccm) and a pole 1 + Ccm/(Cin + Cp), about 2.5 times, above it. Its phase lead
-  adds to the open-loop phase at 100 kHz and turns the follower's quadrature error into a gain
-  error. The doublet must stay above about 0.5 MHz (Rk at most 50 kOhm) or its pole below about
-  25 kHz (Rk at least about 1.6 MOhm).
+  zero at 1/(2π·Rk·Ccm) and a pole about 2.6 times higher (1 + Ccm/(Cin + Cp), with Cgg of M1 near
+  0.67 pF). Its phase lead adds to the open-loop phase and turns the follower's quadrature error
+  into a gain error. With Rk of 228 and 300 kOhm at tt (70 and 92 um) the error was 0.87% and 1.02%
+  at tt, and with 476 kOhm 1.04%. With 1.91 MOhm, whose pole sits near 36 kHz at tt and 61 kHz at
+  fast_hot, it was 0.20% and 0.43%.
 - Common-mode step (1% within 20 us). After a step the loop must move the charge of Ccm through Rk,
-  and Rk·Ccm is 0.3 us at 50 kOhm but 10 us at 1.6 MOhm. While the loop is slower the gates stay
-  above the bias line, their resistors conduct exponentially more, and the difference between the
-  two gates' excursions (the follower's input leads its output during the step) stays on them as a
-  differential charge. The output then sits off by about gm/gmb, near 4, times that charge's
-  voltage, which decays with the gate resistors' time constant of milliseconds.
+  and Rk·Ccm is 0.37 us at 60 kOhm but 11.7 us at 1.91 MOhm (17.8 us at slow_cold). While the loop
+  is slower the gates stay above the bias line, and the gate resistors, PMOS channels whose current
+  grows exponentially once a gate rises above the bias line, leave a differential charge on them
+  (the follower's input leads its output during the step). The output then sits off by about
+  gm/gmb, near 4, times that charge's voltage, which decays with the gate resistors' time constant
+  of milliseconds.
 - The loop's own path has a pole at 1/(2π·Rk·Cs), Cs being Ccm in series with the gate's other
   capacitance, so the zero resistor Rz must scale with Rk (Rz·Cm = Rk·Cs). Both are rhigh and both
   capacitors MIM, so the pole and the zero track over the corners.
 
+The rhigh values here are the kit's, from single devices at each corner. The 0.5 um wide rhigh
+reads about 16 to 20% above its l/w value at tt, and the 590 um Rk spans 1.25 MOhm (fast_hot) to
+2.66 MOhm (slow_cold).
+
 The changes, each run with ``signoff sim signoff/zinda.toml noise inverting cmstep cmloop openloop
 --schematic --corner tt,slow_cold,fast_hot --samples 0``:
 
-1. Rk 400 kOhm (147 um), the loop's sense copy 1:3 instead of 1:12 (a fourfold larger copy and
-   mirror, so their noise referred to the loop's error falls), Cm 2.4 pF with Rz 300 kOhm, and Cc1
-   47 um sides to hold the follower's gain margin at tt. Noise 23.7, 21.5 and 26.1 nV/rtHz. The
-   doublet sat at 66 and 166 kHz, and the gain error at 100 kHz rose to 1.04% at tt. The step up
-   settled in 0.99 us at tt but in 49.7 us at fast_hot and not at all at slow_cold.
-2. As 1 with Rk 1.6 MOhm (590 um) and Rz 1.2 MOhm. Noise 22.6, 20.9 and 23.1 nV/rtHz, gain error
-   0.20, 0.01 and 0.43%, follower gain margin 9.15 dB at tt (9.18 dB before), loop phase margin 75 to 78 deg with 15.8 dB or more of gain margin, PSRR+
-   and CMRR at 100 kHz 29.9 and 30.4 dB or more. The step up ended 18, 17 and 17 mV off 60 us after
-   the step (tt, slow_cold, fast_hot) against bands of 7.0, 6.5 and 8.5 mV, with 2.7 to 3.6 mV left
-   between g1 and g2 while cb1 and cb2 had settled together.
+1. Rk 476 kOhm at tt (147 um), the loop's sense copy 1:3 instead of 1:12 (a fourfold larger copy
+   and mirror, so their noise referred to the loop's error falls), Cm 2.4 pF with Rz 300 kOhm, and
+   Cc1 47 um sides to hold the follower's gain margin at tt. Noise 23.7, 21.5 and 26.1 nV/rtHz. The
+   gain error at 100 kHz rose to 1.04%, 0.93% and 0.77%. The step up settled in 0.99 us at tt but in
+   49.7 us at fast_hot and not at all at slow_cold.
+2. As 1 with Rk 1.91 MOhm at tt (590 um) and Rz 1.43 MOhm (440 um). Noise 22.6, 20.9 and
+   23.1 nV/rtHz, gain error 0.20, 0.01 and 0.43%, follower gain margin 9.15 dB at tt (9.18 dB
+   before), loop phase margin 75 to 78 deg with 15.8 dB or more of gain margin, PSRR+ and CMRR at
+   100 kHz 29.9 and 30.4 dB or more. The step up ended 18, 17 and 17 mV off 60 us after the step
+   (tt, slow_cold, fast_hot) against bands of 7.0, 6.5 and 8.5 mV, with 2.7 to 3.6 mV left between
+   g1 and g2 while cb1 and cb2 had settled together.
 3. As 2 with anti-parallel diode-connected NMOS across each Rk, so that large moves bypass it. With
    4/1 um devices the step settled in 9.8 us at tt and 9.0 us at fast_hot but in 38.4 us at
    slow_cold, where the diodes carry little at the 0.1 to 0.35 V they see. With 20/0.5 um devices
-   the settling was 4.4, 28.9 and 38.5 us, the leakage lowered the effective Rk at fast_hot (noise
-   25.8 nV/rtHz, gain error 0.70%).
+   the settling was 4.4, 28.9 and 38.5 us, and their leakage lowered the effective Rk at fast_hot
+   (noise 25.8 nV/rtHz, gain error 0.70%).
 4. As 2 with an NMOS from each cb to ``vcmc`` whose gate is the loop's integrator node ``vint``,
    which swings to the rail only when the loop saturates. At 1/0.5 um the switch pulled the gates
    far below the bias line, the step up turned into a step down and the output fell to vss. At
@@ -615,13 +626,46 @@ to 16.5 mV. Two more runs tested the gate resistors themselves on change 2:
    line. With a PMOS at zero gate-source voltage instead the gates sat 1.0 mV above it at tt, the
    step up settled in 8.9 us at tt, ended 9.1 mV off at fast_hot against a band of 8.5 mV, and no
    operating point was found at slow_cold.
+7. As 2 with an NMOS limiter in series with each gate resistor (built). MLa1 and MLa2 sit between
+   the gate and its PMOS resistor, with their gates on gnl, the level of a matched diode MLd fed
+   from vdd by a small copy of MR (5 nA at tt, 2 at slow_cold, 11 at fast_hot). A gate lifted above
+   the bias line then draws at most the diode's current, while below it the PMOS saturates as
+   before. At rest MLa adds 3 to 12 MOhm to the resistor's 21 to 30 MOhm, and the gates sit 0.44 mV
+   above the bias line instead of 0.32 mV at tt. On the schematic the step up settled in 3.1, 12.4
+   and 1.6 us. The same place on the bias line's side of the resistor settled in 7.5, 12.2 and
+   4.3 us, so the limiter sits on the gate's side.
 
 The noise bench in these runs found a wrong operating point at slow_cold once: the analysis that
 passed the test of ``ready`` was the second, but the spectrum read was the first's. The bench now
 reads the spectrum of the run that passed, and also requires the follower's gain from the source to
-be within 10% of one at 10 kHz.
+be within 10% of one at 10 kHz. The review of this note (design review) found the same fault in the
+psrr bench at slow_cold on the schematic, whose AC analysis fell back to a transient state with the
+output 0.55 V below the supply, and the psrr bench now retries its AC point in the same way.
 
-Change 2 is the candidate. It meets the aim with room on the schematic and keeps every small-signal
-row we ran, but it needs gate resistors whose current stays bounded when a gate moves above the bias
-line, which runs 5 and 6 show. That is part of the repair that the step down and the wake-up need
-(architecture, "Large signals"), so the noise change waits for it, and the design is left as it was.
+Change 7 with the core extracted, against the loop as it was (``signoff run signoff/zinda.toml``,
+worst corner unless stated):
+
+===================================  ===============  ========  ==================
+Figure                               Rk 60 kOhm       Change 7  Limit
+===================================  ===============  ========  ==================
+Noise at 1 MHz (nV/rtHz)             47.5             23.7      30 (own row)
+Noise at 10 kHz, tt (nV/rtHz)        204              297       none
+Gain error at 100 kHz (%)            0.23             0.36      1
+UGBW, 20 samples (MHz)               3.20             3.06      3
+Phase margin, 20 samples (deg)       56.6             52.2      45
+Offset sigma, 30 samples (mV)        3.43             2.83      4
+Quiescent power, tt (uW)             123              124       130
+CMRR at 100 kHz (dB)                 33.4             29.9      26 (own row)
+PSRR+ at 100 kHz (dB)                27.3             29.1      26 (own row)
+Loop phase margin, 20 samples (deg)  64.6             72.9      60 (own row)
+Common-mode step up (us)             2.7              12.0      20 (own row)
+Common-mode step down (us)           none, 26 mV off  36.9      20 (own row, open)
+Gain margin, tt (dB)                 10.1             10.07     10 (own row, open)
+===================================  ===============  ========  ==================
+
+The change costs the slow supply ramps at tt: after a 300 us or 1 ms ramp the output now ends
+17.3 mV (300 us) and 18.8 mV (1 ms) off 40 us after the ramp, where it settled before, because ``ready`` still rises while the
+supply is near 0.5 V and the slower actuator leaves the gates' difference from that moment in place
+(own row ``powerup_slow``, open). The input noise below 100 kHz rises 1.3 to 1.9 times, since the
+Rk corner moved from 0.43 MHz to 14 kHz, and no row covers it. The step down now settles at
+fast_hot (10.3 us) and still misses at tt (23.0 us) and slow_cold (36.9 us), and the input well's forward bias is unchanged.

@@ -240,6 +240,134 @@ zinda_ref and zinda_input extracted, from ``signoff run signoff/zinda.toml``, un
        the down step and steps larger than 0.2 V.
      - cmstep: the up step leaves 1.3 mV at the gates at slow_cold, inside the band.
 
+Review of the landed pair-current loop
+--------------------------------------
+
+The loop as it landed was read cell by cell and its benches were run from a clean clone at the three
+corners with the core extracted. Five findings came out of it. R3 and R4 belong to the output stage
+under large signals and stay open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 12 30 30
+
+   * - Finding
+     - Failing case
+     - Status
+     - Fix
+     - Covering run and figure
+   * - R1. The README's first command judged signoff's rows itself
+     - ``make typical`` ran a module that read the row lines of ``signoff sim`` and decided with
+       patterns of its own whether a miss was pending, and it took 9 of the 23 minutes of CI.
+     - fixed
+     - The module, its tests and cases and its step in ``.ci/run`` are gone. ``make typical`` is one
+       ``signoff sim`` call at tt on the benches whose rows are all met there, and its exit status
+       is signoff's.
+     - ``make typical``: exit 0, every row met at tt, on the design with the noise change.
+   * - R2. Rk's thermal noise doubled the input noise
+     - 41.1, 33.7 and 47.5 nV/rtHz at 1 MHz at tt, slow_cold and fast_hot, against 18 to 20.5
+       before the loop.
+     - fixed
+     - Rk of 1.91 MOhm at tt with the loop's zero scaled to it, a 1:3 sense copy, Cc1 3.3 pF, and
+       an NMOS limiter in series with each gate resistor (design notes, noise with the loop; the
+       review of that change is below).
+     - noise (own row ``noise_aim``): 23.2, 21.4 and 23.7 nV/rtHz at 1 MHz.
+   * - R3. The follower loses control on a 0.2 V step down
+     - The pair's current rises about 110 times within the edge, out falls to vss, and M2's well is
+       forward-biased 0.78 V.
+     - open, next work
+     - Not built. With the gate resistors bounded the step down now settles at fast_hot (10.3 us).
+     - cmstep_down (own row ``cm_step_down``): 36.9; cmstep (own row ``well_forward``):
+       748 to 780 mV.
+   * - R4. The output goes to the rail at wake-up
+     - After pd falls out drops to about 8 mV at tt before rising, and inn drags M2's well forward.
+     - open, next work
+     - Not built (L5).
+     - wake prints ``dip_mv``: 376, 709 and 464 mV at tt, slow_cold and fast_hot.
+   * - R5. The crossings were not rerun with the loop
+     - No run showed the loop at the crossings of the specification's ranges.
+     - fixed
+     - ``make crossings`` also runs ``cmloop``, ``cmstep`` and ``cmrr``.
+     - Design notes, crossings: every loop row holds at every crossing. The gain margin, the
+       overshoot and the well's forward bias miss there as at the main corners, and their pending
+       rows say so.
+
+Review of the noise change
+--------------------------
+
+The note on the noise (design notes, noise with the loop) went, before change 7 was built, to a
+reviewer with no part in it, with the specification and the architecture. The reviewer reran the
+note's changes on the schematic (``signoff sim signoff/zinda.toml BENCH --schematic --corner
+tt,slow_cold,fast_hot``, with 20 or 30 mismatch samples where a row has them) and measured the kit's
+passives at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 36 12 34
+
+   * - Finding
+     - Case
+     - Status
+     - Run and figure
+   * - F1. The note's figures
+     - Every figure of changes 1 to 4 reproduced.
+     - confirmed
+     - Baseline noise 40.75, 33.24 and 47.35 nV/rtHz; change 2 as the note gives it.
+   * - F2. Resistances from l/w
+     - The note took rhigh at l/w, about 16 to 20% low, and left out the corner spread. Rk of
+       590 um is 1.91 MOhm at tt (1.25 to 2.66 MOhm over the corners), and Rk·Ccm is 11.7 us, not
+       10 us.
+     - fixed in the note
+     - ngspice on single kit devices at the three corners.
+   * - F3. The function bound
+     - The note required the doublet's pole below 25 kHz, but with its pole near 36 kHz (tt) and
+       61 kHz (fast_hot) change 2 gave 0.20% and 0.43%. On the low side Rk of 228 kOhm gave 0.87%
+       and 300 kOhm 1.02%.
+     - fixed in the note
+     - inverting with Rk of 70 and 92 um, schematic.
+   * - F4. The noise fit
+     - The fit of a/Rk + b puts the least Rk nearer 190 kOhm. Rk of 228 kOhm gave 25.6, 22.6 and
+       29.9 nV/rtHz, but its loop had 55.9 deg of phase margin at fast_hot and the step missed at
+       slow_cold.
+     - noted
+     - noise, cmloop and cmstep with Rk of 70 um, schematic.
+   * - F5. Slow supply ramps at tt
+     - Change 2 leaves the output 15.7 and 16.5 mV off after 300 us and 1 ms ramps at tt, where it
+       settled before, and makes slow_cold (1 ms) and fast_hot (300 us) worse.
+     - accepted, listed
+     - Change 7 keeps it: 17.3 mV (300 us) and 18.8 mV (1 ms) off at tt with the core extracted. The ramp sense must hold
+       ``ready`` until the ramp ends (own row ``powerup_slow``).
+   * - F6. Margins of the follower's loop
+     - Change 2 lowers the phase margin at fast_hot from 60.7 to 55.7 deg and the unity-gain
+       frequency's worst sample at slow_cold from 3.30 to 3.14 MHz on the schematic.
+     - accepted
+     - Change 7 with the core extracted: worst sample 3.06 MHz against 3, phase margin 52.2 deg
+       against 45.
+   * - F7. Other rows
+     - Loop stability in 60 samples, CMRR and PSRR+ at 10 and 100 kHz, offset, power, wake and
+       power-up hold. CMRR at 100 kHz loses 3.3 to 4.2 dB, and the noise at 10 kHz rises 1.3 to 1.9
+       times.
+     - confirmed
+     - The datasheet states the noise below 100 kHz.
+   * - F8. Two effects in the step's tail
+     - The slow tail set by Rk·Ccm and the gates' stored difference both count.
+     - fixed
+     - Change 7 bounds the gate resistors' current: cmstep 3.1, 12.0 and 1.7 us at tt, slow_cold and fast_hot.
+   * - F9. No missed change met all three rows
+     - Neither Rk of 228 kOhm nor 12/1 um diodes met noise, function and the step together.
+     - confirmed
+     - cmstep with 12/1 um diodes: 27.9 us at slow_cold.
+   * - F10. psrr at slow_cold
+     - On the schematic the psrr bench reported -79.9 dB at DC from an AC analysis that fell back
+       to a transient state.
+     - fixed
+     - psrr retries its AC operating point until ``ready`` is high; 74.4, 58.4 and 28.0 dB at DC,
+       10 kHz and 100 kHz at slow_cold on the schematic.
+   * - F11. Stale comments
+     - The patches kept the old values in the comments of Rk, MC, Cm, Rz and Cc1.
+     - fixed
+     - The cells carry the new values.
+
 The drawn core, the model and the planted faults
 ------------------------------------------------
 

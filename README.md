@@ -21,8 +21,10 @@ bias-ready detector that defines the wake-up.
 A pair-current loop holds the tail-less pair's summed current against common mode and supply in
 band. M3s, a copy of the loads, senses the summed current on `ncm`. `zinda_cmloop` compares it with
 a copy of the reference and moves both floating gates together through Ccm1 and Ccm2 (twice Cin),
-each returned to `vcmc` through its own 50 kOhm Rk so that the loop stays out of the signal path
-near the unity-gain frequency. The loop carries no DC into a floating gate. At DC its output
+each returned to `vcmc` through its own Rk of 1.9 MOhm, whose corner with Ccm near 14 kHz keeps the
+loop out of the signal path over the band and its thermal noise low at 1 MHz. An NMOS limiter in
+series with each gate resistor bounds the current that a gate lifted above the bias line draws, so a
+common-mode step leaves no difference between the gates. The loop carries no DC into a floating gate. At DC its output
 returns to the bias line through a resistor whose current trims the pair's replica.
 
 The six blocks are hand-written ngspice subcircuits in `cells/`, and `cells/zinda.spice` only
@@ -53,45 +55,43 @@ signoff's fixed seeds. The worst corner is given.
 
 | Figure | Specification | Result | Worst at | Source | Bench |
 |---|---|---|---|---|---|
-| Gain error, inverting at -1, 400 mVpp at 100 kHz | at most 1% | 0.23% | fast_hot | extracted core | inverting |
-| DC open-loop gain | at least 60 dB | 67.0 dB | fast_hot | extracted core | openloop |
-| Unity-gain bandwidth into 33 pF | at least 3 MHz | 3.42 MHz | slow_cold | extracted core | openloop |
-| Unity-gain bandwidth, 20 mismatch samples | at least 3 MHz | 3.20 MHz | slow_cold | extracted core | openloop |
-| Phase margin | at least 45 deg | 57.5 deg | fast_hot | extracted core | openloop |
-| Phase margin, 20 mismatch samples | at least 45 deg | 56.6 deg | fast_hot | extracted core | openloop |
-| Input noise at 1 MHz | at most 70 nV/rtHz | 47.5 nV/rtHz | fast_hot | extracted core | noise |
-| Input noise at 1 MHz, the design's aim (own row) | at most 30 nV/rtHz | 47.5 nV/rtHz | fast_hot | extracted core | noise |
-| Offset sigma, 30 mismatch samples | at most 4 mV | 3.43 mV | slow_cold | extracted core | offset |
-| Wake-up to 1% as a follower | at most 20 us | 10.0 us | slow_cold | extracted core | wake |
-| Power-up to 1%, 1 us and 100 us ramps | at most 20 us | 9.5 us | fast_hot, 1 us | extracted core | powerup |
-| Reference start-up to 1% | at most 20 us | 9.4 us | fast_hot, 1 us | extracted core | powerup |
+| Gain error, inverting at -1, 400 mVpp at 100 kHz | at most 1% | 0.36% | fast_hot | extracted core | inverting |
+| DC open-loop gain | at least 60 dB | 66.9 dB | fast_hot | extracted core | openloop |
+| Unity-gain bandwidth into 33 pF | at least 3 MHz | 3.24 MHz | slow_cold | extracted core | openloop |
+| Unity-gain bandwidth, 20 mismatch samples | at least 3 MHz | 3.06 MHz | slow_cold | extracted core | openloop |
+| Phase margin | at least 45 deg | 53.1 deg | fast_hot | extracted core | openloop |
+| Phase margin, 20 mismatch samples | at least 45 deg | 52.2 deg | fast_hot | extracted core | openloop |
+| Input noise at 1 MHz | at most 70 nV/rtHz | 23.7 nV/rtHz | fast_hot | extracted core | noise |
+| Input noise at 1 MHz, the design's aim (own row) | at most 30 nV/rtHz | 23.7 nV/rtHz | fast_hot | extracted core | noise |
+| Offset sigma, 30 mismatch samples | at most 4 mV | 2.83 mV | slow_cold | extracted core | offset |
+| Wake-up to 1% as a follower | at most 20 us | 9.0 us | slow_cold | extracted core | wake |
+| Power-up to 1%, 1 us and 100 us ramps | at most 20 us | 10.8 us | tt, 1 us | extracted core | powerup |
+| Reference start-up to 1% | at most 20 us | 10.8 us | tt, 1 us | extracted core | powerup |
 | Power-down current at 0.95 V, ff, 85 C | at most 0.5 uA | 0.20 uA | fast_hot | extracted core | pd |
-| Quiescent power at 0.8 V, tt | at most 130 uW | 123 uW | tt | extracted core | power |
-| DC PSRR+ (stretch) | at least 30 dB | 67.1 dB | fast_hot | extracted core | psrr |
-| Model noise at 1 MHz against .noise | at most 15% | 1.8% | tt | model against extracted core | model |
-| THD on the model, inverting at -1, 400 mVpp at 100 kHz (stretch) | at most 0.3% | 0.046% | slow_cold | model | model |
-| Common-mode step of 0.2 V up to 1% (own row) | at most 20 us | 2.7 us | slow_cold | extracted core | cmstep |
-| CMRR at DC / 10 kHz / 100 kHz (own rows) | at least 60 / 55 / 26 dB | 67.3 / 61.9 / 33.4 dB | fast_hot / slow_cold / slow_cold | extracted core | cmrr |
-| PSRR+ at 10 kHz / 100 kHz (own rows) | at least 55 / 26 dB | 61.2 / 27.3 dB | slow_cold | extracted core | psrr |
-| Pair-current loop, phase and gain margin (own rows) | at least 60 deg, 10 dB | 65.3 deg, 16.5 dB | fast_hot, slow_cold | extracted core | cmloop |
-| Pair-current loop, 20 mismatch samples (own rows) | at least 60 deg, 10 dB | 64.6 deg, 15.8 dB | fast_hot, slow_cold | extracted core | cmloop |
-| Common-mode step of 0.2 V back down to 1% (own row) | at most 20 us | none: 26 mV off 60 us after | slow_cold | extracted core | cmstep_down |
-| Forward bias of an input well during the steps (own row) | at most 400 mV | 781 mV | tt | extracted core | cmstep |
-| Power-up to 1%, 300 us and 1 ms ramps (own row) | at most 20 us | none: 68 mV off at 1 ms | slow_cold | extracted core | powerup |
-| Gain margin (own row) | at least 10 dB | 9.6 dB, 8.4 dB worst sample | fast_hot, slow_cold | extracted core | openloop |
-| Overshoot of a 10 mV follower step (own row) | at most 25% | 39% | fast_hot | extracted core | step |
+| Quiescent power at 0.8 V, tt | at most 130 uW | 124 uW | tt | extracted core | power |
+| DC PSRR+ (stretch) | at least 30 dB | 67.5 dB | fast_hot | extracted core | psrr |
+| Model noise at 1 MHz against .noise | at most 15% | 4.8% | slow_cold | model against extracted core | model |
+| THD on the model, inverting at -1, 400 mVpp at 100 kHz (stretch) | at most 0.3% | 0.018% | slow_cold | model | model |
+| Common-mode step of 0.2 V up to 1% (own row) | at most 20 us | 12.0 us | slow_cold | extracted core | cmstep |
+| CMRR at DC / 10 kHz / 100 kHz (own rows) | at least 60 / 55 / 26 dB | 67.7 / 63.2 / 29.9 dB | fast_hot / slow_cold / slow_cold | extracted core | cmrr |
+| PSRR+ at 10 kHz / 100 kHz (own rows) | at least 55 / 26 dB | 59.8 / 29.1 dB | slow_cold | extracted core | psrr |
+| Pair-current loop, phase and gain margin (own rows) | at least 60 deg, 10 dB | 73.1 deg, 14.8 dB | tt | extracted core | cmloop |
+| Pair-current loop, 20 mismatch samples (own rows) | at least 60 deg, 10 dB | 72.9 deg, 14.7 dB | tt | extracted core | cmloop |
+| Common-mode step of 0.2 V back down to 1% (own row) | at most 20 us | 36.9 us (10.3 us at fast_hot) | slow_cold | extracted core | cmstep_down |
+| Forward bias of an input well during the steps (own row) | at most 400 mV | 780 mV | tt | extracted core | cmstep |
+| Power-up to 1%, 300 us and 1 ms ramps (own row) | at most 20 us | none: 109 mV off at 1 ms | slow_cold | extracted core | powerup |
+| Gain margin (own row) | at least 10 dB | 9.46 dB, 8.65 dB worst sample | fast_hot, slow_cold | extracted core | openloop |
+| Overshoot of a 10 mV follower step (own row) | at most 25% | 40.5% | fast_hot | extracted core | step |
 
 The drawn cells pass the kit's KLayout DRC, netgen LVS and their locked rows in their own
 configurations (`signoff/zinda_ref.toml`, `signoff/zinda_input.toml`), Magic's DRC (`make
 drc-magic`) and our own measurement of LU.b and the wide-metal spacings (`make rules`).
 
-Not met, and listed in `signoff/pending` with their figures: the step back down and the forward
-bias of the input well that it causes, the slow supply ramps, the own rows for the gain margin and
-the step overshoot (three recorded attempts, see the design notes), and the noise aim of
-30 nV/rtHz at 1 MHz (four recorded attempts). The Rk that meets the noise aim leaves a common-mode
-step unsettled through the gate resistors, so the aim waits for gate resistors bounded above the
-bias line, which the step down needs as well. After pd falls the output
-dips by up to 0.48 V for about 3 us before it settles; the datasheet states it.
+Not met, and listed in `signoff/pending` with their figures: the step back down at tt and slow_cold
+and the forward bias of the input well that it causes, the slow supply ramps (which at tt settled
+before the noise change and no longer do), and the own rows for the gain margin and the step
+overshoot (three recorded attempts, see the design notes). After pd falls the output
+dips by up to 0.71 V (slow_cold) for about 3 us before it settles; the datasheet states it.
 
 ## Use
 
@@ -114,12 +114,10 @@ make typical
 ```
 
 It builds the drawn cells and runs one `signoff sim` call at tt, without the mismatch rows, on the
-benches that show the buffer doing its job: `inverting`, `openloop`, `power`, `wake`, `pd`, `psrr`,
-`cmrr` and `cmloop`. Every row of these benches is met at tt, so the command ends with signoff's own
-exit status and prints each figure and row as signoff prints them. It takes about 2 minutes on
-8 cores. The `noise` bench is left out while its own row `noise_aim` misses at tt (41.1 against
-30 nV/rtHz); `signoff sim signoff/zinda.toml noise --corner tt` runs it alone. `signoff sim` is a
-working run, not a sign-off.
+benches that show the buffer doing its job: `inverting`, `openloop`, `noise`, `power`, `wake`, `pd`,
+`psrr`, `cmrr` and `cmloop`. Every row of these benches is met at tt, so the command ends with
+signoff's own exit status and prints each figure and row as signoff prints them. It takes about
+2 minutes on 8 cores. `signoff sim` is a working run, not a sign-off.
 
 Run the tests and the whole sign-off, as CI does:
 
