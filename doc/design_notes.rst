@@ -516,7 +516,9 @@ the loop's plateau up to about 600 kHz does not fit white, 1/f and the gate resi
 fit pushed a 1/f corner to near 1 MHz. The noise model now carries a fourth term for the loop,
 flat up to its own corner, and the fit tries the loop's starting corner at each decade above the
 gate resistors' corner and keeps the best. The error is 1.8%, 0.8% and 0.2% at tt, slow_cold and
-fast_hot (``signoff sim signoff/zinda.toml model``, core extracted).
+fast_hot (``signoff sim signoff/zinda.toml model``, core extracted). With the noise change the same
+fit finds the loop's corner lower and the error is 3.1%, 4.8% and 0.2% (``signoff run
+signoff/zinda.toml``, core extracted).
 
 A fresh-clone run of ``.ci/run`` met two more failures. The model's open-loop deck at slow_cold ran
 its AC analysis from an operating point with ``ready`` low, because each AC run repeats its own
