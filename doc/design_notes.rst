@@ -318,9 +318,9 @@ corners. Three move supply and temperature with nominal passive devices (ss_cold
 and -20 C, ff_hot_low at ff, 0.75 V and 85 C, ff_cold_high at ff, 0.95 V and -20 C), and four set
 the resistors, capacitors and HBTs at wcs or bcs at 0.8 V and 27 C (ss_wcs, ss_bcs, ff_wcs,
 ff_bcs). ``make crossings`` runs six benches at every crossing. The figures below are from one run
-of each, one bench at a time::
+of each on the design with the noise change, one bench at a time::
 
-    signoff sim crossings/crossings.toml BENCH -j 3
+    signoff sim crossings/crossings.toml BENCH -j 6
 
 with BENCH one of ``bias`` (the reference and the bias block), ``openloop`` and ``step`` (the signal
 path), and ``cmloop``, ``cmstep`` and ``cmrr`` (the pair-current loop). The core (``zinda_input``
@@ -333,13 +333,13 @@ Crossing      Iref  ready  ready  Ipd     DC    UGBW   PM    GM     Overshoot
                     pd     100us          gain
 ============  ====  =====  =====  ======  ====  =====  ====  =====  ==========
 (unit)        uA    us     us     nA      dB    MHz    deg   dB     %
-ss_cold_low   0.82  11.0   5.8    0.6     66.8  3.86   63.0  10.3   22.3
-ff_hot_low    1.22  7.3    5.6    16.9    65.5  3.92   60.6  9.9    29.9
-ff_cold_high  0.91  11.8   6.9    1.4     69.5  4.09   66.1  9.2    21.2
-ss_wcs        0.89  11.8   8.4    0.9     67.2  3.33   66.4  10.3   19.0
-ss_bcs        1.09  8.1    4.2    0.9     66.1  4.28   57.9  10.6   31.2
-ff_wcs        0.94  10.7   7.9    2.5     67.5  3.52   67.4  9.4    20.2
-ff_bcs        1.16  7.2    3.9    2.6     66.4  4.54   58.3  9.7    33.3
+ss_cold_low   0.82  11.0   5.8    0.6     66.8  3.70   61.7  10.3   26.9
+ff_hot_low    1.22  7.3    5.6    16.9    65.4  3.84   57.8  9.9    34.1
+ff_cold_high  0.91  11.8   6.9    1.4     69.4  3.89   65.3  9.2    24.9
+ss_wcs        0.89  11.8   8.4    0.9     67.2  3.17   65.2  10.3   23.3
+ss_bcs        1.09  8.1    4.2    0.9     66.1  4.21   54.1  10.5   35.8
+ff_wcs        0.94  10.7   7.9    2.5     67.4  3.35   66.7  9.4    23.8
+ff_bcs        1.16  7.2    3.9    2.6     66.4  4.45   55.2  9.7    35.5
 ============  ====  =====  =====  ======  ====  =====  ====  =====  ==========
 
 ============  =====  ======  =========  ======  =======  ====  ======  ======
@@ -347,13 +347,13 @@ Crossing      Loop   Loop    Loop       CM      Well     CMRR  CMRR    CMRR
               PM     GM      crossover  step    forward  DC    10 kHz  100 kHz
 ============  =====  ======  =========  ======  =======  ====  ======  ======
 (unit)        deg    dB      kHz        us      mV       dB    dB      dB
-ss_cold_low   70.3   16.2    619        1.90    754      78.5  62.8    35.3
-ff_hot_low    68.3   18.2    498        1.18    700      66.2  63.8    32.9
-ff_cold_high  66.4   17.0    605        1.44    883      78.5  63.1    35.9
-ss_wcs        71.5   17.2    516        1.60    781      75.3  62.4    33.0
-ss_bcs        64.5   16.8    652        0.53    781      72.7  63.8    37.9
-ff_wcs        69.6   17.3    524        0.85    781      72.3  62.9    33.0
-ff_bcs        62.5   16.8    670        0.69    781      69.8  64.5    38.0
+ss_cold_low   72.9   14.6    439        8.77    751      78.5  65.0    31.7
+ff_hot_low    76.9   17.4    313        7.80    699      66.5  65.5    28.7
+ff_cold_high  72.7   14.0    464        1.89    881      79.4  65.1    32.4
+ss_wcs        74.3   15.3    370        4.37    779      75.0  63.8    29.6
+ss_bcs        72.0   15.0    482        2.40    779      72.6  67.1    34.4
+ff_wcs        74.2   14.8    386        3.65    780      72.9  64.2    29.7
+ff_bcs        71.9   14.6    504        2.12    780      70.0  68.0    34.6
 ============  =====  ======  =========  ======  =======  ====  ======  ======
 
 "ready pd" is the time from pd falling to ``ready``, "ready 100us" the time from the end of a
@@ -367,26 +367,26 @@ an input well through both common-mode steps.
 We compare every figure with the limits that hold at the main corners. These hold at every
 crossing:
 
-- DC gain at least 60 dB (65.5 dB or more), UGBW at least 3 MHz (3.33 MHz or more) and phase
-  margin at least 45 deg (57.9 deg or more).
-- The loop's phase margin at least 60 deg (62.5 deg or more) and gain margin at least 10 dB
-  (16.2 dB or more).
-- The common-mode step up settles within 20 us (1.90 us or less).
-- CMRR at least 60, 55 and 26 dB at DC, 10 kHz and 100 kHz (66.2, 62.4 and 32.9 dB or more).
+- DC gain at least 60 dB (65.4 dB or more), UGBW at least 3 MHz (3.17 MHz or more) and phase
+  margin at least 45 deg (54.1 deg or more).
+- The loop's phase margin at least 60 deg (71.9 deg or more) and gain margin at least 10 dB
+  (14.0 dB or more).
+- The common-mode step up settles within 20 us (8.77 us or less).
+- CMRR at least 60, 55 and 26 dB at DC, 10 kHz and 100 kHz (66.5, 63.8 and 28.7 dB or more).
 
 Three rows miss, the same three that stand open at the main corners:
 
 - Gain margin of the follower's loop, at least 10 dB. It is 9.9 dB at ff_hot_low, 9.2 dB at
   ff_cold_high, 9.4 dB at ff_wcs and 9.7 dB at ff_bcs.
-- Overshoot of the 10 mV follower step, at most 25%. It is 29.9% at ff_hot_low, 31.2% at ss_bcs and
-  33.3% at ff_bcs.
+- Overshoot of the 10 mV follower step, at most 25%. It is 26.9% at ss_cold_low, 34.1% at
+  ff_hot_low, 35.8% at ss_bcs and 35.5% at ff_bcs.
 - Forward bias of an input well through the common-mode steps, at most 400 mV. It misses at every
-  crossing, with 754 mV at ss_cold_low, 700 mV at ff_hot_low, 883 mV at ff_cold_high and 781 mV at
-  each passive crossing.
+  crossing, with 751 mV at ss_cold_low, 699 mV at ff_hot_low, 881 mV at ff_cold_high and 779 to
+  780 mV at the passive crossings.
 
-``vcmc`` rests between 87 mV below the bias line (ss_cold_low) and 104 mV above it (ff_cold_high),
-so at ff_cold_high it lies 4 mV outside the 100 mV stated under the pair-current loop. No row
-judges it.
+``vcmc`` rests between 90 mV below the bias line (ss_cold_low) and 100 mV above it (ff_cold_high).
+No row judges it. Before the noise change the same benches gave the same misses, with 16.2 dB or
+more of loop gain margin, 1.90 us or less for the step up and 32.9 dB or more of CMRR at 100 kHz.
 
 The powerup run below was not repeated with these runs. It was made before the pair-current loop
 was added, and the section "Slow supply ramps with the loop" gives the ramps with the loop in place.
@@ -424,7 +424,7 @@ stage with a Miller capacitor of 0.6 pF and a 370 kOhm zero resistor, whose outp
 both floating gates through Ccm1 and Ccm2 (eight units each, twice Cin). A 400 kOhm resistor Ra
 returns ``vcmc`` to the bias line, and its current trims MR, so at DC the loop settles where the pair
 current meets its target and ``vcmc`` stays within about 100 mV of the bias line (93 mV below at
-slow_cold, 104 mV above at the ff_cold_high crossing). While ``tie`` is high
+slow_cold, 104 mV above at the ff_cold_high crossing, before the noise change). While ``tie`` is high
 ``vcmc`` is tied to the bias line with the gates and ``vint`` to a quarter replica of the output
 stage. The figures below are from ``signoff sim signoff/zinda.toml BENCH`` at the corner named, on
 the schematic unless stated. Building it met these failures.
