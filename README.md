@@ -24,16 +24,17 @@ a copy of the reference and moves both floating gates together through Ccm1 and 
 each returned to `vcmc` through its own Rk of 1.9 MOhm, whose corner with Ccm near 14 kHz keeps the
 loop out of the signal path over the band and its thermal noise low at 1 MHz. An NMOS limiter in
 series with each gate resistor bounds the current that a gate lifted above the bias line draws, so a
-common-mode step leaves no difference between the gates. The loop carries no DC into a floating gate. At DC its output
-returns to the bias line through a resistor whose current trims the pair's replica.
+common-mode step leaves no difference between the gates. The loop carries no DC into a floating
+gate. At DC its output returns to the bias line through a resistor whose current trims the pair's
+replica.
 
-The six blocks are hand-written ngspice subcircuits in `cells/`, and `cells/zinda.spice` only
-wires them. A Python model (`zinda/model.py`) holds the open-loop transfer function, offset,
-noise and the static nonlinearities of the pair and the output stage, and the `model` bench fits
-it at each corner from simulations of the blocks. Every device is an sg13_lv transistor, an rppd or rhigh resistor or a cap_cmim
-capacitor. The input stage and the reference are drawn by one gdstk script, `layout/core.py`, from
-the kit's PCells, and every bench simulates their extraction. The datasheet, the design notes and
-the design review are in `doc/`.
+The six blocks are hand-written ngspice subcircuits in `cells/`, and `cells/zinda.spice` only wires
+them. A Python model (`zinda/model.py`) holds the open-loop transfer function, offset, noise and the
+static nonlinearities of the pair and the output stage, and the `model` bench fits it at each corner
+from simulations of the blocks. Every device is an sg13_lv transistor, an rppd or rhigh resistor or
+a cap_cmim capacitor. The input stage and the reference are drawn by one gdstk script,
+`layout/core.py`, from the kit's PCells, and every bench simulates their extraction. The datasheet,
+the design notes and the design review are in `doc/`.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -49,9 +50,9 @@ the design review are in `doc/`.
 Every figure below is from the transistors with `zinda_input` and `zinda_ref` extracted from their
 layout and the other four blocks from their schematics (source "extracted core"), except the two
 rows of the Python model, which is fitted at each corner from simulations of the same blocks. All
-come from one `signoff run signoff/zinda.toml` as `.ci/run` makes it, whose benches run at tt (0.8 V, 27 C), slow_cold
-(ss, 0.75 V, -20 C, passives wcs) and fast_hot (ff, 0.95 V, 85 C, passives bcs). Mismatch rows use
-signoff's fixed seeds. The worst corner is given.
+come from one `signoff run signoff/zinda.toml` as `.ci/run` makes it, whose benches run at tt
+(0.8 V, 27 C), slow_cold (ss, 0.75 V, -20 C, passives wcs) and fast_hot (ff, 0.95 V, 85 C, passives
+bcs). Mismatch rows use signoff's fixed seeds. The worst corner is given.
 
 | Figure | Specification | Result | Worst at | Source | Bench |
 |---|---|---|---|---|---|
@@ -90,8 +91,8 @@ drc-magic`) and our own measurement of LU.b and the wide-metal spacings (`make r
 Not met, and listed in `signoff/pending` with their figures: the step back down at tt and slow_cold
 and the forward bias of the input well that it causes, the slow supply ramps (which at tt settled
 before the noise change and no longer do), and the own rows for the gain margin and the step
-overshoot (three recorded attempts, see the design notes). After pd falls the output
-dips by up to 0.71 V (slow_cold) for about 3 us before it settles; the datasheet states it.
+overshoot (three recorded attempts, see the design notes). After pd falls the output dips by up to
+0.71 V (slow_cold) for about 3 us before it settles; the datasheet states it.
 
 ## Use
 
@@ -139,11 +140,13 @@ the power-up figures there are still from before the loop.
 
 `make datasheet` runs the benches of the datasheet's figures without a limit (output swing, input
 range, input bias current, slew and settling, PSRR+ against frequency) at the three corners, outside
-CI, through `datasheet/datasheet.toml`. Their results are in `datasheet/results.md`.
+CI, through `datasheet/datasheet.toml`. Their results are in `datasheet/results.md`, from runs made
+before the noise change.
 
 `make model` runs the model bench at tt and redraws its Bode, noise and THD plots
 (`doc/model_*_tt.png`).
 
 `make sizing` redraws the gm/ID curves (`doc/gmid.png`) from `sizing/`, `make plots` redraws
 `doc/openloop_tt.png`, `doc/wake_tt.png` and `doc/cmrr_psrr_tt.png` from the tt runs of the last
-`signoff run` and `doc/noise.png` from its noise runs at the three corners, and `python3 layout/core.py --png doc` redraws the pictures of the drawn cells.
+`signoff run` and `doc/noise.png` from its noise runs at the three corners, and `python3
+layout/core.py --png doc` redraws the pictures of the drawn cells.
