@@ -40,18 +40,7 @@ echo "dg2_mv = $&dg2"
 let attempt = 0
 let found = 0
 while attempt < 8 & found = 0
-  if attempt = 1
-    option pivtol=1e-15 pivrel=1e-5
-  end
-  if attempt = 3
-    option pivtol=1e-13 pivrel=1e-3 gmin=1e-13
-  end
-  if attempt = 4
-    option gmin=1e-12 reltol=1e-4
-  end
-  if attempt = 6
-    option reltol=1e-3 abstol=1e-13
-  end
+.include retry_settings.inc
   noise v(out) Vcm dec 10 1e3 1e7
   let attempt = attempt + 1
   * Each run makes a spectrum plot and then a summary plot; the spectrum is the one before.
