@@ -93,6 +93,9 @@ and the forward bias of the input well that it causes, the slow supply ramps (wh
 before the noise change and no longer do), and the own rows for the gain margin and the step
 overshoot (three recorded attempts, see the design notes). After pd falls the output dips by up to
 0.71 V (slow_cold) for about 3 us before it settles; the datasheet states it.
+The four leaf cells not yet drawn (`zinda_bias`, `zinda_stage2`, `zinda_output`, `zinda_cmloop`) and
+the whole macro's top cell, LEF and symbol are listed there too, and the next lock's limits files
+for the four cells sit unchanged in `signoff/`.
 
 ## Use
 
