@@ -642,7 +642,13 @@ passed the test of ``ready`` was the second, but the spectrum read was the first
 reads the spectrum of the run that passed, and also requires the follower's gain from the source to
 be within 10% of one at 10 kHz. The review of this note (design review) found the same fault in the
 psrr bench at slow_cold on the schematic, whose AC analysis fell back to a transient state with the
-output 0.55 V below the supply, and the psrr bench now retries its AC point in the same way.
+output 0.55 V below the supply, and the psrr bench now retries its AC point in the same way. With the
+limiters in place the cmstep bench's transient missed its own operating point at slow_cold in all
+four of its tries, because each try began its search from the state the failed one left. Each try
+now first repeats the operating-point analysis, so the transient's search starts from that point,
+and the fourth try found it (``signoff sim signoff/zinda.toml cmstep --corner slow_cold
+--schematic``). A long transient fallback that ramped the supplies was tried first and dropped,
+because after 900 us ``vcmc`` still sat 73 mV from its operating point.
 
 Change 7 with the core extracted, against the loop as it was (``signoff run signoff/zinda.toml``,
 worst corner unless stated):
