@@ -19,17 +19,26 @@ XMVN vrn vrn vrn_foot vss sg13_lv_nmos w=1u l=1u ; one unit of MNO
 XMVF vrn_foot pd_b vss vss sg13_lv_nmos w=1u l=0.13u ; one unit of MNO's footer
 XMVK vrn pd vss vss sg13_lv_nmos w=0.5u l=0.13u ; only holds vrn in power-down
 
-* SUPPLY HEADROOM REPLICA
-* The timer charges only when a PMOS diode over an NMOS diode and the sink
-* conduct. The branch reaches 90% of its current at 0.70 V at slow_cold,
-* 0.56 V at tt and 0.43 V at fast_hot.
-XMRP stack stack vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 ; weak inversion, fits 0.75 V at slow_cold
-XMRN stack stack stack_low vss sg13_lv_nmos w=8u l=0.5u ng=4 ; weak inversion, fits 0.75 V at slow_cold
-XMCS stack_mid vbn stack_foot vss sg13_lv_nmos w=2u l=0.5u ; 1:4 of the reference unit
-XMCSC stack_low vbn stack_mid vss sg13_lv_nmos w=8u l=0.5u ng=4 ; self-cascode, as in the reference
-XMCF1 stack_foot pd_b stack_cut vss sg13_lv_nmos w=1u l=0.13u ; power-down footer
-XMCF2 stack_cut charge_b vss vss sg13_lv_nmos w=1u l=0.13u ; stops the branch once the timer has run out
-XMCH charge stack vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 ; 1:1 copy of the replica current
+* SUPPLY LEVEL COMPARATOR
+* The timer may run only while the supply is above a level at which the follower regulates with its
+* gates tied: a PMOS diode over a resistor and an Iref sink needs, for three quarters of Iref, a
+* falling Vsg plus a rising Iref times the rppd resistor (the reference's own material), so the
+* level is 0.66 V at slow_cold, 0.64 V at tt and 0.63 V at fast_hot. Below it lvl_b empties the
+* timer and opens its latch, so a supply that falls below the level pulls ready down again. The
+* comparator stays on (1.75 Iref): while the reference is still starting the level is lower and
+* lvl can read high, and it is the later low reading that undoes an early count.
+XMRP stack stack vdd vdd sg13_lv_pmos w=16u l=2u ng=8 ; 32 um2 like XMBP, so the level's sigma is near 15 mV
+XRL stack stack_low vss rppd w=0.5u l=580u b=0 ; about 0.3 MOhm, Iref times it rises with temperature against Vsg
+XMCS stack_low bias_diode stack_foot vss sg13_lv_nmos w=8u l=4u ng=4 ; Iref, a copy of XMBD
+XMCP lvl stack vdd vdd sg13_lv_pmos w=16u l=2u ng=8 ; the replica's current, matched to XMRP
+XMCK lvl bias_diode lvl_foot vss sg13_lv_nmos w=6u l=4u ng=3 ; three quarters of XMCS, interleaved with it
+XMCF1 stack_foot pd_b vss vss sg13_lv_nmos w=1u l=0.13u ; power-down footer
+XMCF2 lvl_foot pd_b vss vss sg13_lv_nmos w=1u l=0.13u ; a footer of its own, or XMCK conducts backwards into lvl in power-down
+XMLK lvl pd vss vss sg13_lv_nmos w=0.5u l=0.13u ; holds lvl low in power-down
+XMLIP lvl_b lvl vdd vdd sg13_lv_pmos w=0.5u l=0.5u ; 0.5 um PMOS for low leakage
+XMLIN lvl_b lvl vss vss sg13_lv_nmos w=0.5u l=0.13u ; minimum NMOS
+XMLV charge lvl_b vss vss sg13_lv_nmos w=0.5u l=0.13u ; empties XCD below the level, far stronger than XMCH
+XMCH charge stack vdd vdd sg13_lv_pmos w=4u l=2u ng=2 ; 1:4 of the replica, Iref/4 into the timer as before
 
 * RAMP SENSE
 * While the supply still rises, the current through XCS, copied 4 times,
@@ -54,7 +63,8 @@ XMDK charge pd vss vss sg13_lv_nmos w=1u l=0.13u ; empties XCD within the power-
 XMIP charge_b charge vdd vdd sg13_lv_pmos w=2u l=0.5u ; strong against XMIN
 XMIN charge_b charge vss vss sg13_lv_nmos w=0.15u l=4u ; weak, sets the supply-tracking threshold
 XMLP charge charge_b latch vdd sg13_lv_pmos w=0.5u l=0.5u ; latches charge high, far stronger than XMCH
-XMLE latch pd vdd vdd sg13_lv_pmos w=0.5u l=0.5u ; releases the latch in power-down
+XMLE latch_top pd vdd vdd sg13_lv_pmos w=0.5u l=0.5u ; releases the latch in power-down
+XMLR latch lvl_b latch_top vdd sg13_lv_pmos w=0.5u l=0.5u ; releases the latch below the supply level
 
 * READY
 XMRDP1 ready_mid charge_b vdd vdd sg13_lv_pmos w=1u l=0.5u ; 0.5 um PMOS for low leakage
@@ -76,6 +86,9 @@ Cw_ibias ibias vss 5f
 Cw_bias_diode bias_diode vss 2f
 Cw_vrn vrn vss 5f
 Cw_charge charge vss 3f
+Cw_lvl lvl vss 2f
+Cw_lvl_b lvl_b vss 2f
+Cw_stack stack vss 3f
 Cw_charge_b charge_b vss 2f
 Cw_ramp_b ramp_b vss 2f
 Cw_ramp ramp vss 2f

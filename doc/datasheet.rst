@@ -6,7 +6,9 @@ bulk-driven quasi-floating-gate PMOS pair: each input drives the n-well of its d
 the gate through a MIM capacitor, so the pair works with its inputs 0.3 V below the supply. Three
 stages with nested Miller compensation drive 33 pF. The macro carries its own constant-gm
 reference, a power-down pin and a ``ready`` output that rises once the bias has settled and the
-floating gates are released, which defines the wake-up.
+floating gates are released, which defines the wake-up. The gates are released only while the
+supply is above a level of 0.64 to 0.66 V, so a slow supply ramp or a supply that sags below that
+level keeps or puts the gates tied and ``ready`` low.
 
 Pins
 ----
@@ -158,11 +160,10 @@ Known limitations
   at slow_cold: the pair's current surges before the loop acts, the output falls to vss within
   0.1 us, and the output's excursion leaves the gates apart. During that step the inn well is
   forward-biased 0.75 to 0.78 V. The own rows ``cm_step_down`` and ``well_forward`` are not met.
-- On a supply ramp slower than about 7.5 mV/us ``ready`` can rise before the ramp ends, and the
-  gates keep the difference they have then. The output is 17.3 and 18.8 mV off 40 us after a 300 us
-  and a 1 ms ramp at tt, 109 mV off after a 1 ms ramp at slow_cold, and 19.8 and 8.1 mV off after
-  300 us and 1 ms ramps at fast_hot (own row ``powerup_slow``). Only the 300 us ramp at slow_cold
-  settles.
+- The supply level comparator that holds the gates tied draws 1.75 times Iref at all times
+  (1.8 uA at tt), because it must also see a supply that falls below the level after ``ready``.
+- The gates' release kicks the output by about 5 mV, so the wake-up time at tt ends just after
+  ``ready`` rather than when the follower first enters the 1% band.
 - The input noise is 23.2 nV/rtHz at 1 MHz at tt and about 60 nV/rtHz at 100 kHz, but it rises
   below the loop's Rk corner near 14 kHz, to about 300 nV/rtHz at 10 kHz, where Rk's thermal noise
   reaches the gates through Ccm (``doc/noise.png``).

@@ -677,3 +677,62 @@ supply is near 0.5 V and the slower actuator leaves the gates' difference from t
 (own row ``powerup_slow``, open). The input noise below 100 kHz rises 1.3 to 1.9 times, since the
 Rk corner moved from 0.43 MHz to 14 kHz, and no row covers it. The step down now settles at
 fast_hot (10.3 us) and still misses at tt (23.0 us) and slow_cold (36.9 us), and the input well's forward bias is unchanged.
+
+Supply level for the ties
+-------------------------
+
+The ramp sense holds ``ready`` only while the supply rises faster than about 7.5 mV/us, so on the
+300 us and 1 ms ramps of ``powerup_slow`` the timer ran out with the supply near 0.45 to 0.54 V.
+At that supply the follower does not regulate with its gates released, and the gates kept 4 to
+25 mV of difference through their 30 MOhm resistors, whose time constant with Ccm and Cin is several
+hundred microseconds. On the schematic the output was 17 mV (tt, 300 us), 115 mV (slow_cold, 1 ms)
+and 8 mV (fast_hot, 1 ms) off 40 us after the ramp.
+
+A trial netlist held ``ready`` low with a behavioural source until the supply passed a set level,
+on the schematic, to find the level that the follower needs. The output 40 us after the ramp:
+
+==========================  =======  =======  =======  =======
+Release at                  0.55 V   0.60 V   0.65 V   0.70 V
+==========================  =======  =======  =======  =======
+tt, 300 us ramp             2.4 mV   0.2 mV   0.0 mV   0.0 mV
+slow_cold, 1 ms ramp        76 mV    0.6 mV   0.1 mV   not run
+fast_hot, 300 us ramp       1.5 mV   0.4 mV   0.2 mV   not run
+==========================  =======  =======  =======  =======
+
+The lowest supply is 0.75 V (slow_cold), so the level must lie between 0.6 and about 0.72 V at
+every corner and sample. The old headroom replica (a PMOS diode over an NMOS diode and a sink)
+reached half its current at 0.64 V at slow_cold but 0.32 V at fast_hot, because two thresholds
+move together. The replica is now one PMOS diode over a resistor and an Iref sink, and a comparator
+reads whether its current has reached three quarters of Iref. Vsg falls with temperature and
+Iref times an rppd resistor rises with it, like Iref times the reference's own RS. With rhigh, whose
+resistance falls with temperature, the level still spread from 0.62 V (slow_cold) to 0.45 V
+(fast_hot) in a DC sweep of the comparator alone. With rppd of 580 um the ``level`` bench gives
+0.662 V (slow_cold), 0.648 V (tt) and 0.638 V (fast_hot), and 0.605 to 0.685 V over 20 mismatch
+samples at each corner (own rows ``supply_level`` and ``supply_level_mismatch``). The sinks are
+long copies of XMBD and the PMOS devices 16 um by 2 um. With sinks of 1 um² units of the reference
+and 4 um² PMOS devices the level's sigma was 37 mV at fast_hot.
+
+Three versions failed before this one, all on the schematic:
+
+- The comparator was cut off once the timer had run out, like the old replica. At fast_hot on a
+  1 ms ramp the timer still ran out at 0.29 V. While the reference is starting its current is small,
+  the replica then fits under a low supply and ``lvl`` reads high, and the cut latched that early
+  count. The comparator now stays on and a low ``lvl`` reopens the timer's latch, so a later low
+  reading undoes an early count and a supply that falls below the level pulls ``ready`` down. This
+  costs 1.75 Iref, and the quiescent power at tt rose from 124.3 to 125.8 uW.
+- A skewed inverter (strong PMOS, weak NMOS) on ``lvl`` did not hold ``lvl_b`` high below 0.3 V
+  at fast_hot, where the NMOS is the stronger device in weak inversion.
+- Both sinks shared one footer. In power-down ``bias_diode`` floats near 0.4 V, and the comparator's
+  sink conducted backwards from the replica into ``lvl``, which is held low in power-down. The
+  power-down current at fast_hot was 5.4 uA against 0.5 uA. Each sink now has its own footer, and
+  the current is 0.20 uA as before.
+
+With the core extracted (``signoff sim signoff/zinda.toml powerup wake offset`` at the three
+corners), ``ready`` now rises at 0.66 to 0.70 V on the 300 us ramps and at 0.64 to 0.68 V on the
+1 ms ramps, and the output is inside 1% at the end of every ramp (own row ``powerup_slow`` met).
+The 1 us and 100 us ramps still meet the power-up row (9.4 us at fast_hot). The wake-up figure at
+tt moved from 5.4 to 10.4 us. The gates' release kicks the output by about 5 mV, at the edge of the
+1% band, and now just crosses it, so the settling time ends just after ``ready``. The new
+devices shift signoff's mismatch draws of every later device, and the offset sigma over the same
+30 seeds at slow_cold reads 3.37 mV against 2.83 mV before, within the spread of a 30-sample
+estimate.

@@ -334,9 +334,11 @@ passives at each corner.
    * - F5. Slow supply ramps at tt
      - Change 2 leaves the output 15.7 and 16.5 mV off after 300 us and 1 ms ramps at tt, where it
        settled before, and makes slow_cold (1 ms) and fast_hot (300 us) worse.
-     - accepted, listed
-     - Change 7 keeps it: 17.3 mV (300 us) and 18.8 mV (1 ms) off at tt with the core extracted. The ramp sense must hold
-       ``ready`` until the ramp ends (own row ``powerup_slow``).
+     - fixed later
+     - Change 7 kept it: 17.3 mV (300 us) and 18.8 mV (1 ms) off at tt with the core extracted. A
+       supply level comparator in the bias block now holds ``ready`` until the supply is above
+       0.64 to 0.66 V, and every ramp ends inside 1% (design notes, supply level for the ties;
+       ``powerup`` at the three corners, core extracted).
    * - F6. Margins of the follower's loop
      - Change 2 lowers the phase margin at fast_hot from 60.7 to 55.7 deg and the unity-gain
        frequency's worst sample at slow_cold from 3.30 to 3.14 MHz on the schematic.
