@@ -20,13 +20,11 @@ XMVF vrn_foot pd_b vss vss sg13_lv_nmos w=1u l=0.13u ; one unit of MNO's footer
 XMVK vrn pd vss vss sg13_lv_nmos w=0.5u l=0.13u ; only holds vrn in power-down
 
 * SUPPLY LEVEL COMPARATOR
-* The timer may run only while the supply is above a level at which the follower regulates with its
-* gates tied: a PMOS diode over a resistor and an Iref sink needs, for three quarters of Iref, a
-* falling Vsg plus a rising Iref times the rppd resistor (the reference's own material), so the
-* level is 0.66 V at slow_cold, 0.64 V at tt and 0.63 V at fast_hot. Below it lvl_b empties the
-* timer and opens its latch, so a supply that falls below the level pulls ready down again. The
-* comparator stays on (1.75 Iref): while the reference is still starting the level is lower and
-* lvl can read high, and it is the later low reading that undoes an early count.
+* The gates are released only above the supply at which the follower regulates with them tied.
+* Vsg of XMRP falls with temperature while Iref times the rppd resistor rises, so the supply at
+* which the replica passes three quarters of Iref is 0.64 to 0.66 V over the corners. Below it
+* lvl_b empties the timer and opens its latch. The comparator stays on, because it can read high
+* while the reference is still starting, and its later low reading undoes that early count.
 XMRP stack stack vdd vdd sg13_lv_pmos w=16u l=2u ng=8 ; 32 um2 like XMBP, so the level's sigma is near 15 mV
 XRL stack stack_low vss rppd w=0.5u l=580u b=0 ; about 0.3 MOhm, Iref times it rises with temperature against Vsg
 XMCS stack_low bias_diode stack_foot vss sg13_lv_nmos w=8u l=4u ng=4 ; Iref, a copy of XMBD
@@ -89,6 +87,7 @@ Cw_charge charge vss 3f
 Cw_lvl lvl vss 2f
 Cw_lvl_b lvl_b vss 2f
 Cw_stack stack vss 3f
+Cw_latch_top latch_top vss 1f
 Cw_charge_b charge_b vss 2f
 Cw_ramp_b ramp_b vss 2f
 Cw_ramp ramp vss 2f

@@ -135,11 +135,11 @@ of which fails when it finds an error or cannot run, and then `signoff run` on e
 met, `signoff run signoff/zinda.toml` ends with `SIGNOFF OPEN` and lists the items of
 `signoff/pending`.
 
-`make crossings` runs the bias, open-loop and step benches and the pair-current loop's benches
-(cmloop, cmstep, cmrr) at the crossings of the specification's ranges (`crossings/crossings.toml`),
-and the power-up bench on 300 us and 1 ms ramps, outside CI. It uses 3 cores unless
-`CROSSINGS_JOBS` says otherwise. The design notes give the crossings' figures with the loop, and
-the power-up figures there are still from before the loop.
+`make crossings` runs the bias, supply level, open-loop and step benches, the pair-current loop's
+benches (cmloop, cmstep, cmrr) and the power-up bench on 300 us and 1 ms ramps at the crossings of
+the specification's ranges (`crossings/crossings.toml`), and the power-up bench on those ramps at
+the three main corners, outside CI. It uses 3 cores unless `CROSSINGS_JOBS` says otherwise. The
+design notes give the crossings' figures.
 
 `make datasheet` runs the benches of the datasheet's figures without a limit (output swing, input
 range, input bias current, slew and settling, PSRR+ against frequency) at the three corners, outside
