@@ -61,17 +61,17 @@ Figure                                                            Limit         
 Gain error, inverting at -1, 400 mVpp at 100 kHz                  at most 1%          0.36%                        fast_hot             extracted core                inverting
 DC open-loop gain                                                 at least 60 dB      66.9 dB                      fast_hot             extracted core                openloop
 Unity-gain bandwidth into 33 pF                                   at least 3 MHz      3.24 MHz                     slow_cold            extracted core                openloop
-Unity-gain bandwidth, 20 mismatch samples                         at least 3 MHz      3.06 MHz                     slow_cold            extracted core                openloop
+Unity-gain bandwidth, 20 mismatch samples                         at least 3 MHz      3.02 MHz                     slow_cold            extracted core                openloop
 Phase margin                                                      at least 45 deg     53.1 deg                     fast_hot             extracted core                openloop
 Phase margin, 20 mismatch samples                                 at least 45 deg     52.2 deg                     fast_hot             extracted core                openloop
 Input noise at 1 MHz                                              at most 70 nV/rtHz  23.7 nV/rtHz                 fast_hot             extracted core                noise
 Input noise at 1 MHz, the design's aim (own row)                  at most 30 nV/rtHz  23.7 nV/rtHz                 fast_hot             extracted core                noise
-Offset sigma, 30 mismatch samples                                 at most 4 mV        2.83 mV                      slow_cold            extracted core                offset
-Wake-up to 1% as a follower                                       at most 20 us       9.01 us                      slow_cold            extracted core                wake
-Power-up to 1%, 1 us and 100 us ramps                             at most 20 us       10.8 us                      tt                   extracted core                powerup
-Reference start-up to 1%                                          at most 20 us       10.8 us                      tt                   extracted core                powerup
+Offset sigma, 30 mismatch samples                                 at most 4 mV        3.37 mV                      slow_cold            extracted core                offset
+Wake-up to 1% as a follower                                       at most 20 us       10.4 us                      tt                   extracted core                wake
+Power-up to 1%, 1 us and 100 us ramps                             at most 20 us       9.46 us                      fast_hot             extracted core                powerup
+Reference start-up to 1%                                          at most 20 us       9.44 us                      fast_hot             extracted core                powerup
 Power-down current at 0.95 V, ff, 85 C                            at most 0.5 uA      0.20 uA                      fast_hot             extracted core                pd
-Quiescent power at 0.8 V, tt, 27 C                                at most 130 uW      124 uW                       tt                   extracted core                power
+Quiescent power at 0.8 V, tt, 27 C                                at most 130 uW      125.8 uW                     tt                   extracted core                power
 DC PSRR+ (stretch)                                                at least 30 dB      67.5 dB                      fast_hot             extracted core                psrr
 Model's input noise at 1 MHz against .noise                       at most 15%         4.8%                         slow_cold            model against extracted core  model
 THD on the model, inverting at -1, 400 mVpp at 100 kHz (stretch)  at most 0.3%        0.018%                       slow_cold            model                         model
@@ -82,14 +82,16 @@ CMRR at 100 kHz (own row)                                         at least 26 dB
 PSRR+ at 10 kHz (own row)                                         at least 55 dB      59.8 dB                      slow_cold            extracted core                psrr
 PSRR+ at 100 kHz (own row)                                        at least 26 dB      29.1 dB                      slow_cold            extracted core                psrr
 Pair-current loop, phase margin (own row)                         at least 60 deg     73.1 deg                     tt                   extracted core                cmloop
-Pair-current loop, phase margin, 20 samples (own row)             at least 60 deg     72.9 deg                     tt                   extracted core                cmloop
+Pair-current loop, phase margin, 20 samples (own row)             at least 60 deg     72.8 deg                     tt                   extracted core                cmloop
 Pair-current loop, gain margin (own row)                          at least 10 dB      14.8 dB                      tt                   extracted core                cmloop
-Pair-current loop, gain margin, 20 samples (own row)              at least 10 dB      14.7 dB                      tt                   extracted core                cmloop
+Pair-current loop, gain margin, 20 samples (own row)              at least 10 dB      14.6 dB                      slow_cold            extracted core                cmloop
 Common-mode step of 0.2 V back down (own row, not met)            at most 20 us       36.9 us                      slow_cold            extracted core                cmstep_down
 Input well forward bias during the steps (own row, not met)       at most 400 mV      780 mV                       tt                   extracted core                cmstep
-Power-up to 1%, 300 us and 1 ms ramps (own row, not met)          at most 20 us       none: 109 mV off at 1 ms     slow_cold            extracted core                powerup
+Power-up to 1%, 300 us and 1 ms ramps (own row)                   at most 20 us       0 us (inside 1% at the end)  every corner         extracted core                powerup
+Supply level that releases the gates (own row)                    0.6 to 0.72 V       0.638 V                      fast_hot             extracted core                level
+Supply level, 20 mismatch samples at tt (own row)                 0.6 to 0.72 V       0.612 V                      tt                   extracted core                level
 Gain margin (own row, not met)                                    at least 10 dB      9.46 dB                      fast_hot             extracted core                openloop
-Gain margin, 20 mismatch samples (own row, not met)               at least 10 dB      8.65 dB                      slow_cold            extracted core                openloop
+Gain margin, 20 mismatch samples (own row, not met)               at least 10 dB      9.01 dB                      slow_cold            extracted core                openloop
 Overshoot of a 10 mV follower step (own row, not met)             at most 25%         40.5%                        fast_hot             extracted core                step
 THD on the transistors, as the model's row                        none                0.089%                       slow_cold            extracted core                model
 Systematic offset                                                 none                0.44 mV                      fast_hot             extracted core                model
@@ -117,8 +119,10 @@ high-impedance sources the input range is bounded by that current before the gai
 Figures by corner
 -----------------
 
-From the extracted core in one ``signoff run signoff/zinda.toml`` on the design with the noise
-change, or from the model where the row says so.
+From the extracted core in one ``signoff run signoff/zinda.toml`` on the design with the supply
+level comparator, or from the model where the row says so. The comparator's new devices shift
+signoff's mismatch draws of every later device, so the mismatch rows moved by their sampling spread
+(offset sigma 2.83 to 3.37 mV at slow_cold) with no change in the signal path.
 
 =========================================  =====  =========  ========  =======
 Figure                                     tt     slow_cold  fast_hot  Unit
@@ -131,9 +135,10 @@ Gain margin                                10.07  9.88       9.46      dB
 Input noise at 10 kHz                      297    264        320       nV/rtHz
 Input noise at 100 kHz                     60.5   47.0       80.6      nV/rtHz
 Input noise at 1 MHz                       23.2   21.4       23.7      nV/rtHz
-Offset sigma, 30 samples                   2.60   2.83       2.26      mV
-Wake-up to 1%                              5.37   9.01       7.38      us
-Power-up to 1%, worst of 1 us and 100 us   10.8   7.68       9.46      us
+Offset sigma, 30 samples                   3.05   3.37       2.62      mV
+Wake-up to 1%                              10.4   8.80       8.36      us
+Power-up to 1%, worst of 1 us and 100 us   4.30   7.68       9.46      us
+Supply level that releases the gates       0.649  0.662      0.638     V
 DC PSRR+                                   68.4   74.2       67.5      dB
 PSRR+ at 10 kHz                            59.8   59.8       60.8      dB
 PSRR+ at 100 kHz                           30.7   29.1       30.4      dB
@@ -171,7 +176,7 @@ Known limitations
   709 mV (slow_cold, from 0.71 V to vss) and 464 mV (fast_hot), because the output stage's sink
   comes up before its source. It then settles within the wake-up row. A load must tolerate the
   output near vss for that time.
-- The gain margin (9.46 dB at fast_hot, 8.65 dB worst sample) and the overshoot of a 10 mV step
+- The gain margin (9.46 dB at fast_hot, 9.01 dB worst sample) and the overshoot of a 10 mV step
   (40.5% at fast_hot) miss the own rows after three recorded attempts (design notes, gain margin).
 
 Curves

@@ -735,4 +735,29 @@ tt moved from 5.4 to 10.4 us. The gates' release kicks the output by about 5 mV,
 1% band, and now just crosses it, so the settling time ends just after ``ready``. The new
 devices shift signoff's mismatch draws of every later device, and the offset sigma over the same
 30 seeds at slow_cold reads 3.37 mV against 2.83 mV before, within the spread of a 30-sample
-estimate.
+estimate. In the same ``signoff run`` the unity-gain frequency's worst sample is 3.02 MHz (3.06 MHz
+before) and the follower's gain margin's worst sample 9.01 dB (8.65 dB before). The quiescent power
+at tt is 125.8 uW.
+
+The crossings (``make crossings``, the ``level`` and ``powerup`` benches, on the design before the
+1 fF wire load on the latch's node was added) give these levels and ramps:
+
+============  =========  ======================  ======================
+Crossing      Level (V)  ready on 300 us (V)     ready on 1 ms (V)
+============  =========  ======================  ======================
+ss_cold_low   0.667      0.70                    0.68
+ff_hot_low    0.632      0.65                    0.64
+ff_cold_high  0.577      0.61                    0.59
+ss_wcs        0.685      0.72                    0.70
+ss_bcs        0.695      0.72                    0.71
+ff_wcs        0.597      0.62                    0.60
+ff_bcs        0.607      0.63                    0.61
+============  =========  ======================  ======================
+
+The "ready" columns give the supply at which ``ready`` rose. The output was inside 1% at the end of
+both ramps at every crossing. The level falls below 0.6 V at ff_cold_high and ff_wcs, which
+have fast devices and need less headroom (at fast_hot a release at 0.55 V left 1.5 mV), and the
+output still ended inside 1% there. The bias bench at ff_wcs first stopped with a time step too small when the timer's latch
+flipped, on the new node between XMLE and XMLR. A 1 fF wire load on that node, which the drawn cell
+will have, let it run, and the bias bench then ran at every crossing without an extra edge of
+``ready``.

@@ -59,17 +59,17 @@ bcs). Mismatch rows use signoff's fixed seeds. The worst corner is given.
 | Gain error, inverting at -1, 400 mVpp at 100 kHz | at most 1% | 0.36% | fast_hot | extracted core | inverting |
 | DC open-loop gain | at least 60 dB | 66.9 dB | fast_hot | extracted core | openloop |
 | Unity-gain bandwidth into 33 pF | at least 3 MHz | 3.24 MHz | slow_cold | extracted core | openloop |
-| Unity-gain bandwidth, 20 mismatch samples | at least 3 MHz | 3.06 MHz | slow_cold | extracted core | openloop |
+| Unity-gain bandwidth, 20 mismatch samples | at least 3 MHz | 3.02 MHz | slow_cold | extracted core | openloop |
 | Phase margin | at least 45 deg | 53.1 deg | fast_hot | extracted core | openloop |
 | Phase margin, 20 mismatch samples | at least 45 deg | 52.2 deg | fast_hot | extracted core | openloop |
 | Input noise at 1 MHz | at most 70 nV/rtHz | 23.7 nV/rtHz | fast_hot | extracted core | noise |
 | Input noise at 1 MHz, the design's aim (own row) | at most 30 nV/rtHz | 23.7 nV/rtHz | fast_hot | extracted core | noise |
-| Offset sigma, 30 mismatch samples | at most 4 mV | 2.83 mV | slow_cold | extracted core | offset |
-| Wake-up to 1% as a follower | at most 20 us | 9.0 us | slow_cold | extracted core | wake |
-| Power-up to 1%, 1 us and 100 us ramps | at most 20 us | 10.8 us | tt, 1 us | extracted core | powerup |
-| Reference start-up to 1% | at most 20 us | 10.8 us | tt, 1 us | extracted core | powerup |
+| Offset sigma, 30 mismatch samples | at most 4 mV | 3.37 mV | slow_cold | extracted core | offset |
+| Wake-up to 1% as a follower | at most 20 us | 10.4 us | tt | extracted core | wake |
+| Power-up to 1%, 1 us and 100 us ramps | at most 20 us | 9.46 us | fast_hot, 1 us | extracted core | powerup |
+| Reference start-up to 1% | at most 20 us | 9.44 us | fast_hot, 1 us | extracted core | powerup |
 | Power-down current at 0.95 V, ff, 85 C | at most 0.5 uA | 0.20 uA | fast_hot | extracted core | pd |
-| Quiescent power at 0.8 V, tt | at most 130 uW | 124 uW | tt | extracted core | power |
+| Quiescent power at 0.8 V, tt | at most 130 uW | 125.8 uW | tt | extracted core | power |
 | DC PSRR+ (stretch) | at least 30 dB | 67.5 dB | fast_hot | extracted core | psrr |
 | Model noise at 1 MHz against .noise | at most 15% | 4.8% | slow_cold | model against extracted core | model |
 | THD on the model, inverting at -1, 400 mVpp at 100 kHz (stretch) | at most 0.3% | 0.018% | slow_cold | model | model |
@@ -77,11 +77,12 @@ bcs). Mismatch rows use signoff's fixed seeds. The worst corner is given.
 | CMRR at DC / 10 kHz / 100 kHz (own rows) | at least 60 / 55 / 26 dB | 67.7 / 63.2 / 29.9 dB | fast_hot / slow_cold / slow_cold | extracted core | cmrr |
 | PSRR+ at 10 kHz / 100 kHz (own rows) | at least 55 / 26 dB | 59.8 / 29.1 dB | slow_cold | extracted core | psrr |
 | Pair-current loop, phase and gain margin (own rows) | at least 60 deg, 10 dB | 73.1 deg, 14.8 dB | tt | extracted core | cmloop |
-| Pair-current loop, 20 mismatch samples (own rows) | at least 60 deg, 10 dB | 72.9 deg, 14.7 dB | tt | extracted core | cmloop |
+| Pair-current loop, 20 mismatch samples (own rows) | at least 60 deg, 10 dB | 72.8 deg, 14.6 dB | tt, slow_cold | extracted core | cmloop |
 | Common-mode step of 0.2 V back down to 1% (own row) | at most 20 us | 36.9 us (10.3 us at fast_hot) | slow_cold | extracted core | cmstep_down |
 | Forward bias of an input well during the steps (own row) | at most 400 mV | 780 mV | tt | extracted core | cmstep |
-| Power-up to 1%, 300 us and 1 ms ramps (own row) | at most 20 us | none: 109 mV off at 1 ms | slow_cold | extracted core | powerup |
-| Gain margin (own row) | at least 10 dB | 9.46 dB, 8.65 dB worst sample | fast_hot, slow_cold | extracted core | openloop |
+| Power-up to 1%, 300 us and 1 ms ramps (own row) | at most 20 us | inside 1% at the ramp's end | every corner | extracted core | powerup |
+| Supply level that releases the gates (own rows) | 0.6 to 0.72 V | 0.638 to 0.662 V, samples 0.612 to 0.671 V | fast_hot, slow_cold; tt samples | extracted core | level |
+| Gain margin (own row) | at least 10 dB | 9.46 dB, 9.01 dB worst sample | fast_hot, slow_cold | extracted core | openloop |
 | Overshoot of a 10 mV follower step (own row) | at most 25% | 40.5% | fast_hot | extracted core | step |
 
 The drawn cells pass the kit's KLayout DRC, netgen LVS and their locked rows in their own
@@ -89,9 +90,8 @@ configurations (`signoff/zinda_ref.toml`, `signoff/zinda_input.toml`), Magic's D
 drc-magic`) and our own measurement of LU.b and the wide-metal spacings (`make rules`).
 
 Not met, and listed in `signoff/pending` with their figures: the step back down at tt and slow_cold
-and the forward bias of the input well that it causes, the slow supply ramps (which at tt settled
-before the noise change and no longer do), and the own rows for the gain margin and the step
-overshoot (three recorded attempts, see the design notes). After pd falls the output dips by up to
+and the forward bias of the input well that it causes, and the own rows for the gain margin and
+the step overshoot (three recorded attempts, see the design notes). After pd falls the output dips by up to
 0.71 V (slow_cold) for about 3 us before it settles; the datasheet states it.
 The four leaf cells not yet drawn (`zinda_bias`, `zinda_stage2`, `zinda_output`, `zinda_cmloop`) and
 the whole macro's top cell, LEF and symbol are listed there too, and the next lock's limits files
