@@ -761,3 +761,9 @@ output still ended inside 1% there. The bias bench at ff_wcs first stopped with 
 flipped, on the new node between XMLE and XMLR. A 1 fF wire load on that node, which the drawn cell
 will have, let it run, and the bias bench then ran at every crossing without an extra edge of
 ``ready``.
+
+That run of the bias bench (``signoff sim crossings/crossings.toml bias``, with the wire load) also
+updates the bias columns of the crossings table above, which predate the comparator. ``ready`` now
+rises 8.1 to 13.2 us after pd falls, 0.9 to 1.4 us later than in that table, and 3.8 to 8.3 us
+after a 100 us ramp, as before. The power-down current of the reference and the bias block is 1.1
+to 17.7 nA (ff_hot_low), against 0.6 to 16.9 nA.
