@@ -15,6 +15,7 @@ from zinda.model import (
     Paths,
     Surface,
     Transfer,
+    branch_mean,
     fit_noise,
     fit_static,
     fit_surface,
@@ -230,6 +231,54 @@ def test_static_holds_falling_end_slope_at_zero():
     assert curve(5.0) < 0.5
 
 
+# BRANCH MEAN
+
+def swing(kind):
+    """Two periods of a 10 mV sine or triangle and its slope, in V and V/period."""
+    time = np.linspace(0.0, 2.0, 2001)
+    if kind == "sine":
+        x = 0.01 * np.sin(2 * np.pi * time)
+    else:
+        x = 0.01 * (2 / np.pi) * np.arcsin(np.sin(2 * np.pi * time))
+    return x, np.gradient(x, time)
+
+
+def bent(x):
+    return 3e-6 * np.tanh(x / 0.02) + 2e-4 * x**2
+
+
+@pytest.mark.parametrize("kind", ["sine", "triangle"])
+def test_branch_mean_takes_out_a_capacitive_current(kind):
+    x, slope = swing(kind)
+    grid, mean = branch_mean(x, bent(x) + 2e-5 * slope)
+    assert grid[0] == pytest.approx(-0.01, rel=1e-3)
+    assert grid[-1] == pytest.approx(0.01, rel=1e-3)
+    assert np.max(np.abs(2e-5 * slope)) > 5e-7
+    assert mean == pytest.approx(bent(grid), abs=2e-9)
+
+
+def test_branch_mean_leaves_out_the_record_at_rest():
+    x, slope = swing("sine")
+    rest = np.zeros(300)
+    grid, mean = branch_mean(np.concatenate((rest, x)), np.concatenate((rest + 5e-7, bent(x) + 2e-5 * slope)))
+    assert mean == pytest.approx(bent(grid), abs=2e-9)
+
+
+def test_branch_mean_keeps_the_second_harmonic_of_the_curve():
+    x, slope = swing("sine")
+    grid, mean = branch_mean(x, bent(x) + 2e-5 * slope)
+    curve = fit_static(grid, mean, 0.0, order=7)
+    assert curve.gain == pytest.approx(3e-6 / 0.02, rel=1e-3)
+    assert curve.coefficients[2] == pytest.approx(2e-4 / (3e-6 / 0.02), rel=0.01)
+
+
+def test_branch_mean_needs_both_branches():
+    with pytest.raises(ValueError, match="falling"):
+        branch_mean(np.linspace(-0.01, 0.01, 101), np.linspace(0.0, 1e-6, 101))
+    with pytest.raises(ValueError, match="at least 3"):
+        branch_mean(np.array([0.0, 0.01]), np.array([0.0, 1e-6]))
+
+
 # NOISE
 
 @pytest.mark.parametrize("white, corner", [(20e-9, 30e3), (60e-9, 200.0)])
@@ -357,6 +406,65 @@ def test_balance_with_output_excess_matches_time_march():
     assert thd_pct(buffer, amplitude, frequency) == pytest.approx(expected, rel=0.03)
 
 
+def two_stage_loop():
+    """First stage -gm1 into R1 and C1 at o1, second stage i(o1) = -g2 o1 + q o1^2 into R2 and C2 at x2,
+    Cm from o1 to x2, and out = x2. Returns the buffer, i(o1), and the admittance and capacitance matrices."""
+    gm1, r1, c1, g2, q, r2, c2, cm = 1e-4, 1e6, 1e-12, 1e-3, 0.05, 1e5, 10e-12, 3e-12
+    conductance = np.array([[1 / r1, 0.0], [g2, 1 / r2]])
+    capacitance = np.array([[c1 + cm, -cm], [-cm, c2 + cm]])
+    frequencies = np.logspace(0, 9, 181)
+    admittances = conductance + 2j * np.pi * frequencies[:, None, None] * capacitance
+    impedances = np.linalg.inv(admittances)
+
+    def fit(response):
+        return fit_transfer(frequencies, response, poles=2, zeros=1)
+
+    gain = fit(-gm1 * impedances[:, 1, 0])
+    first = fit(-gm1 * impedances[:, 0, 0])
+    zero = Transfer(0.0, np.array([]), np.array([-1.0]))
+    paths = Paths(
+        gain, zero, zero,
+        first=first,
+        first_per_current=zero,
+        output_per_stage2=fit(impedances[:, 1, 1]),
+        drive_per_stage2=fit(impedances[:, 1, 1]),
+        first_per_stage2=fit(impedances[:, 0, 1]),
+    )
+    o1 = np.linspace(-0.01, 0.01, 401)
+    stage2 = fit_static(o1, -g2 * o1 + q * o1**2, 0.0, order=3)
+    buffer = Buffer(gain, paths=paths, stage2=stage2)
+
+    def derivative(t, state, source):
+        o1, x2 = state
+        difference = -0.5 * (source(t) + x2)
+        currents = np.array([-gm1 * difference - o1 / r1, -g2 * o1 + q * o1**2 - x2 / r2])
+        return np.linalg.solve(capacitance, currents)
+
+    return buffer, derivative
+
+
+def test_balance_with_second_stage_excess_matches_time_march():
+    buffer, derivative = two_stage_loop()
+    amplitude, frequency = 0.2, 1e5
+
+    def source(t):
+        return amplitude * np.sin(2 * np.pi * frequency * t)
+
+    time, vout = march(lambda t, state: derivative(t, state, source), frequency)
+    expected = measure.thd_pct(time, vout, frequency, 5)
+    assert expected > 0.005
+    linear = Buffer(buffer.transfer, paths=buffer.paths)
+    assert thd_pct(linear, amplitude, frequency) < 1e-6
+    assert thd_pct(buffer, amplitude, frequency) == pytest.approx(expected, rel=0.01)
+
+
+def test_balance_with_second_stage_needs_its_paths():
+    buffer, _ = two_stage_loop()
+    buffer.paths = Paths(buffer.paths.drive, buffer.paths.output, buffer.paths.drive_per_current)
+    with pytest.raises(ValueError, match="second-stage"):
+        thd_pct(buffer, 0.2, 2e4)
+
+
 def test_balance_returns_the_loop_signals():
     buffer, (k0, *_) = output_stage_loop()
     time, difference, x2, vout = steady_state(buffer, 0.01, 1e4)
@@ -443,6 +551,14 @@ def test_summary_is_json_ready():
     assert summary["offset_sigma_v"] == 3.0e-3
     assert summary["pair"]["coefficients"][:2] == [0.0, 1.0]
     assert summary["output"] is None
+    assert summary["stage2"] is None
+
+
+def test_summary_holds_the_second_stage():
+    buffer, _ = two_stage_loop()
+    summary = json.loads(json.dumps(buffer.to_dict()))
+    assert summary["stage2"]["gain"] == pytest.approx(-1e-3, rel=1e-6)
+    assert sorted(summary["paths"]) == sorted(["drive", "output", "drive_per_current", *Paths.STAGE2])
 
 
 # BAD INPUT

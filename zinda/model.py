@@ -13,6 +13,7 @@ BALANCE_TOLERANCE = 1e-9  # of the drive amplitude
 RATIONAL_ITERATIONS = 40
 REFINE_EVALUATIONS = 400
 GRID_PER_DECADE = 100
+BRANCH_POINTS = 201
 NOISE_MINIMUM_POINTS = 4
 
 
@@ -286,6 +287,38 @@ class Curve:
         }
 
 
+def branch_mean(x, y, points=BRANCH_POINTS):
+    """The mean of the rising and the falling branches of a record whose x swings up and down.
+
+    A current that a capacitance adds to y has opposite signs on the two branches of a sine or a
+    triangle, so the mean is the static curve of the stage in the state that the swing holds it in.
+    Returns x on an even grid over the span that both branches cover, and the mean y there.
+    """
+    x, y = _finite_pair(x, y, ("x", "y"))
+    if x.size < 3:
+        raise ValueError(f"{x.size} points, a swing needs at least 3")
+    # Steps far shorter than the longest are the record at rest, which belongs to neither branch.
+    step = np.diff(x)
+    still = np.abs(step) <= 1e-3 * np.max(np.abs(step))
+    branches = []
+    for rising in (True, False):
+        chosen = ~still & ((step > 0) if rising else (step < 0))
+        if not np.any(chosen):
+            raise ValueError("the record has no " + ("rising" if rising else "falling") + " branch")
+        # Both ends of a step go to its branch.
+        ends = np.concatenate((x[:-1][chosen], x[1:][chosen]))
+        values = np.concatenate((y[:-1][chosen], y[1:][chosen]))
+        order = np.lexsort((values, ends))
+        branches.append((ends[order], values[order]))
+    low = max(branch[0][0] for branch in branches)
+    high = min(branch[0][-1] for branch in branches)
+    if not low < high:
+        raise ValueError("the rising and falling branches share no span")
+    grid = np.linspace(low, high, points)
+    mean = 0.5 * sum(np.interp(grid, *branch) for branch in branches)
+    return grid, mean
+
+
 def fit_static(x, y, x0, order=7, span=None):
     """Fit a DC sweep y(x) about x0 as a polynomial in x - x0, over |y - y(x0)| <= span."""
     x, y = _finite_pair(x, y, ("x", "y"))
@@ -497,15 +530,29 @@ def fit_surface(x, y, current, order=5):
 
 @dataclass
 class Paths:
-    """Open-loop responses that carry the output stage's excess current into the loop.
+    """Open-loop responses that carry the stages' excess currents into the loop.
 
     drive is x2 per input difference (V/V), output and drive_per_current are out and x2 per
-    current into out (ohm), each with the input difference held at zero.
+    current into out (ohm), each with the input difference held at zero. The second stage's excess
+    current into x2 needs o1 per input difference (first) and per current into out, and out, x2 and
+    o1 per current into x2.
     """
 
     drive: Transfer
     output: Transfer
     drive_per_current: Transfer
+    first: Transfer | None = None
+    first_per_current: Transfer | None = None
+    output_per_stage2: Transfer | None = None
+    drive_per_stage2: Transfer | None = None
+    first_per_stage2: Transfer | None = None
+
+    STAGE2 = ("first", "first_per_current", "output_per_stage2", "drive_per_stage2", "first_per_stage2")
+
+    def names(self):
+        return ["drive", "output", "drive_per_current"] + [
+            name for name in self.STAGE2 if getattr(self, name) is not None
+        ]
 
 
 # CLOSED LOOP
@@ -519,9 +566,11 @@ def _connection(connection):
 def steady_state(model, amplitude, frequency, connection="inverting"):
     """One period of the closed loop driven by amplitude*sin(2 pi f t), by harmonic balance.
 
-    The linear loop is solved at each harmonic, and the pair's and the output stage's excess over
-    their linear parts are fed back until the output stops changing. Returns time, the input
-    difference, x2 and out, all as deviations.
+    The linear loop is solved at each harmonic, and the excess of the pair, the second stage and the
+    output stage over their linear parts is fed back until the output stops changing. The pair's
+    excess is a voltage added to the input difference, the second stage's a current into x2 and the
+    output stage's a current into out. Returns time, the input difference, x2 and out, all as
+    deviations.
     """
     _connection(connection)
     if frequency <= 0:
@@ -532,36 +581,54 @@ def steady_state(model, amplitude, frequency, connection="inverting"):
     source = np.fft.rfft(amplitude * np.sin(2.0 * np.pi * frequency * time))
 
     # LINEAR PARTS AT EACH HARMONIC
+    zero = np.zeros(harmonic.size, dtype=complex)
     gain = model.transfer.response(harmonic)
     if model.paths is None:
-        drive = per_current = drive_per_current = np.zeros_like(gain)
+        drive = per_current = drive_per_current = zero
     else:
         drive = model.paths.drive.response(harmonic)
         per_current = model.paths.output.response(harmonic)
         drive_per_current = model.paths.drive_per_current.response(harmonic)
+    if model.stage2 is None:
+        first = first_per_current = per_stage2 = drive_per_stage2 = first_per_stage2 = zero
+    else:
+        if model.paths is None or any(getattr(model.paths, name) is None for name in Paths.STAGE2):
+            raise ValueError("a second-stage curve needs the paths of o1 and of the current into x2")
+        first, first_per_current, per_stage2, drive_per_stage2, first_per_stage2 = (
+            getattr(model.paths, name).response(harmonic) for name in Paths.STAGE2
+        )
 
     # BALANCE
     pair_excess = np.zeros(BALANCE_POINTS)
     output_excess = np.zeros(BALANCE_POINTS)
+    stage2_excess = np.zeros(BALANCE_POINTS)
     previous = None
     for _ in range(BALANCE_ITERATIONS):
         pair_spectrum = np.fft.rfft(pair_excess)
         output_spectrum = np.fft.rfft(output_excess)
-        forced = gain * pair_spectrum + per_current * output_spectrum
+        stage2_spectrum = np.fft.rfft(stage2_excess)
+        forced = gain * pair_spectrum + per_current * output_spectrum + per_stage2 * stage2_spectrum
         if connection == "inverting":
             out = (-0.5 * gain * source + forced) / (1.0 + 0.5 * gain)
             difference = -0.5 * (source + out)
         else:
             out = (gain * source + forced) / (1.0 + gain)
             difference = source - out
-        x2 = drive * (difference + pair_spectrum) + drive_per_current * output_spectrum
+        driven = difference + pair_spectrum
+        x2 = drive * driven + drive_per_current * output_spectrum + drive_per_stage2 * stage2_spectrum
+        o1 = first * driven + first_per_current * output_spectrum + first_per_stage2 * stage2_spectrum
 
-        difference_t, x2_t, out_t = (np.fft.irfft(value, BALANCE_POINTS) for value in (difference, x2, out))
+        difference_t, x2_t, out_t, o1_t = (
+            np.fft.irfft(value, BALANCE_POINTS) for value in (difference, x2, out, o1)
+        )
         if previous is not None and np.max(np.abs(out_t - previous)) <= BALANCE_TOLERANCE * amplitude:
             return time, difference_t, x2_t, out_t
         previous = out_t
         pair_excess = model.pair(difference_t) - difference_t
-        output_excess = np.zeros(BALANCE_POINTS) if model.output is None else model.output.excess(x2_t, out_t)
+        if model.output is not None:
+            output_excess = model.output.excess(x2_t, out_t)
+        if model.stage2 is not None:
+            stage2_excess = model.stage2.gain * (model.stage2(o1_t) - o1_t)
     raise ValueError(f"harmonic balance did not settle in {BALANCE_ITERATIONS} rounds")
 
 
@@ -597,6 +664,7 @@ class Buffer:
     transfer: Transfer
     pair: Curve = field(default_factory=Curve.identity)
     output: Surface | None = None  # linear output stage when absent
+    stage2: Curve | None = None  # current into x2 against o1, linear when absent
     paths: Paths | None = None
     noise: Noise | None = None
     offset: float = 0.0  # systematic, V
@@ -640,7 +708,8 @@ class Buffer:
             "offset_sigma_v": self.offset_sigma,
             "pair": self.pair.to_dict(),
             "output": None if self.output is None else self.output.to_dict(),
+            "stage2": None if self.stage2 is None else self.stage2.to_dict(),
             "paths": None if self.paths is None else {
-                name: _transfer_dict(getattr(self.paths, name)) for name in ("drive", "output", "drive_per_current")
+                name: _transfer_dict(getattr(self.paths, name)) for name in self.paths.names()
             },
         }
