@@ -12,7 +12,8 @@ DECKS = ROOT / "benches" / "model"
 TOP = ROOT / "cells" / "zinda.spice"
 OPERATING_POINT = ROOT / "benches" / "operating_point.inc"
 
-PAIR_SWEEP = 0.08  # V each side of the operating point
+PAIR_TONE = (0.01, 5, 2, 500)  # V peak on inn, periods run, periods kept, and steps per period
+STAGE2_SWEEP = (0.03, 0.25e-3)  # V each side of o1's operating point, and step
 DRIVE_SWEEP = (0.015, 0.5e-3)  # V each side of x2's operating point, and step
 OUTPUT_SWEEP = (0.25, 0.0125)  # V each side of out's operating point, and step
 READY_CURRENT = 1e-6  # A in the ready probe when ready is high
@@ -172,7 +173,7 @@ def simulate(folder, header, netlist, vdd):
         "follower",
         "follower",
         {**common, "TOP": top},
-        ["op_inp", "op_inn", "op_out", "op_o1", "op_x2", "op_gn", "op_ready", "noise_ready_a"],
+        ["op_inp", "op_inn", "op_out", "op_o1", "op_x2", "op_gn", "op_ncm", "op_ready", "noise_ready_a"],
     )
     if point["op_ready"] < 0.9 * vdd:
         raise SimulationError(f"follower: ready is {point['op_ready']:g} V at the operating point")
@@ -180,12 +181,19 @@ def simulate(folder, header, netlist, vdd):
     follower_log = (folder / "follower.log").read_text()
 
     # OPEN LOOP, INVERTING CONNECTION
-    run(folder, "open_loop", "open_loop", {**common, "TOP": top}, ["ac_ready_a", "current_ready_a"])
-    columns = ["difference_re", "difference_im", "out_re", "out_im", "x2_re", "x2_im"]
+    run(
+        folder,
+        "open_loop",
+        "open_loop",
+        {**common, "TOP": top},
+        ["ac_ready_a", "current_ready_a", "stage2_ready_a"],
+    )
+    columns = ["difference_re", "difference_im", "out_re", "out_im", "x2_re", "x2_im", "o1_re", "o1_im"]
     frequency, *input_driven, coupling = table(folder / "input_driven.txt", columns + ["coupling_re"])
     current_frequency, *current_driven = table(folder / "current_driven.txt", columns)
-    if not np.array_equal(frequency, current_frequency):
-        raise SimulationError("open_loop: the two AC runs have different frequencies")
+    stage2_frequency, *stage2_driven = table(folder / "stage2_driven.txt", columns)
+    if not (np.array_equal(frequency, current_frequency) and np.array_equal(frequency, stage2_frequency)):
+        raise SimulationError("open_loop: the three AC runs have different frequencies")
     tone = float(np.interp(np.log10(TONE), np.log10(frequency), coupling))
 
     # INPUT STAGE
@@ -200,13 +208,35 @@ def simulate(folder, header, netlist, vdd):
             "X2": point["op_x2"],
             "INP": point["op_inp"],
             "INN": point["op_inn"],
-            "INP_LOW": point["op_inp"] - PAIR_SWEEP,
-            "INP_HIGH": point["op_inp"] + PAIR_SWEEP,
+            "PAIR_AMPLITUDE": PAIR_TONE[0],
+            "TONE": TONE,
+            "PAIR_STEP": 1 / (TONE * PAIR_TONE[3]),
+            "PAIR_STOP": PAIR_TONE[1] / TONE,
         },
-        ["noise_ready_a"],
+        ["noise_ready_a", "tone_ready_a"],
     )
     stage_frequency, stage_noise = table(folder / "input_noise.txt", ["inoise_spectrum"])
-    _, pair_in, pair_current = table(folder / "pair_dc.txt", ["deviation", "current"])
+    pair_time, pair_in, pair_current = table(folder / "pair_tone.txt", ["deviation", "current"])
+    settled = pair_time >= pair_time[-1] - PAIR_TONE[2] / TONE
+    pair_in, pair_current = pair_in[settled], pair_current[settled]
+
+    # SECOND STAGE
+    run(
+        folder,
+        "stage2",
+        "stage2",
+        {
+            **common,
+            "NODESET": nodeset(follower_log, ["xref", "xbias", "xs2"], BIAS_NETS),
+            "O1": point["op_o1"],
+            "NCM": point["op_ncm"],
+            "X2": point["op_x2"],
+            "O1_LOW": point["op_o1"] - STAGE2_SWEEP[0],
+            "O1_HIGH": point["op_o1"] + STAGE2_SWEEP[0],
+            "O1_STEP": STAGE2_SWEEP[1],
+        },
+    )
+    _, stage2_in, stage2_current = table(folder / "stage2_dc.txt", ["deviation", "current"])
 
     # OUTPUT STAGE
     run(
@@ -249,9 +279,11 @@ def simulate(folder, header, netlist, vdd):
         "point": point,
         "input_driven": (frequency, *phasors(input_driven)),
         "current_driven": (frequency, *phasors(current_driven)),
+        "stage2_driven": (frequency, *phasors(stage2_driven)),
         "buffer_noise": (noise_frequency, buffer_noise),
         "input_noise": (stage_frequency, stage_noise),
         "pair": (pair_in, pair_current),
+        "stage2": (stage2_in, stage2_current),
         "output": (drive, output, current),
         "offsets": np.array(offsets),
         "inverting": (time, vin, vout),

@@ -7,7 +7,7 @@ import numpy as np
 
 from zinda import model
 from zinda.blocks import TONE, SimulationError, environment, simulate
-from zinda.measure import thd_pct
+from zinda.measure import thd_pct, tone
 from zinda.waveform import WaveformError
 
 NOISE_FREQUENCY = 1e6  # Hz, where the model's noise is compared
@@ -48,8 +48,8 @@ def responses(data):
     The two AC runs of the inverting connection each move the input difference, so each response
     to the current is taken less the part that its own difference explains.
     """
-    frequency, difference, out, x2 = data["input_driven"]
-    _, current_difference, current_out, current_x2 = data["current_driven"]
+    frequency, difference, out, x2, *_ = data["input_driven"]
+    _, current_difference, current_out, current_x2, *_ = data["current_driven"]
     gain = out / difference
     drive = x2 / difference
     return (
@@ -61,6 +61,26 @@ def responses(data):
     )
 
 
+def stage2_responses(data):
+    """o1 per input difference and per current into out, and out, x2 and o1 per current into x2.
+
+    Each is taken with the difference held at zero, as in `responses`.
+    """
+    frequency, difference, _, _, o1 = data["input_driven"]
+    _, current_difference, _, _, current_o1 = data["current_driven"]
+    _, stage2_difference, stage2_out, stage2_x2, stage2_o1 = data["stage2_driven"]
+    _, gain, drive, *_ = responses(data)
+    first = o1 / difference
+    return (
+        frequency,
+        first,
+        current_o1 - first * current_difference,
+        stage2_out - gain * stage2_difference,
+        stage2_x2 - drive * stage2_difference,
+        stage2_o1 - first * stage2_difference,
+    )
+
+
 def build(data):
     """The model of one corner, fitted to its block simulations."""
     frequency, gain, drive, per_current, drive_per_current = responses(data)
@@ -69,10 +89,11 @@ def build(data):
         return model.fit_transfer_order(*within(frequency, response, band=FIT_BAND))
 
     transfer = fit(gain)
-    paths = model.Paths(fit(drive), fit(per_current), fit(drive_per_current))
+    _, *stage2_paths = stage2_responses(data)
+    paths = model.Paths(fit(drive), fit(per_current), fit(drive_per_current), *(fit(path) for path in stage2_paths))
 
-    pair_in, pair_current = data["pair"]
-    pair = model.fit_static(pair_in, pair_current, 0.0, order=CURVE_ORDER)
+    pair = model.fit_static(*model.branch_mean(*data["pair"]), 0.0, order=CURVE_ORDER)
+    stage2 = model.fit_static(*data["stage2"], 0.0, order=CURVE_ORDER)
     output = model.fit_surface(*data["output"], order=SURFACE_ORDER)
 
     noise = model.fit_noise(*within(*data["input_noise"], band=NOISE_BAND), gate=True)
@@ -81,6 +102,7 @@ def build(data):
         transfer=transfer,
         pair=pair,
         output=output,
+        stage2=stage2,
         paths=paths,
         noise=noise,
         offset=point["op_out"] - point["op_inp"],
@@ -100,6 +122,8 @@ def figures(data, buffer):
     predicted = float(buffer.noise.density(NOISE_FREQUENCY))
 
     time, vin, vout = data["inverting"]
+    model_thd = buffer.thd_pct(AMPLITUDE, TONE, "inverting")
+    transistor_thd = thd_pct(time, vout, TONE, PERIODS)
     # The non-dominant pair is the first above the unity-gain frequency. A fit that holds the output
     # poles as real ones has none, and then the two figures are not printed.
     pairs = [(natural, quality) for natural, quality in buffer.transfer.complex_pairs() if natural > ugbw]
@@ -110,8 +134,9 @@ def figures(data, buffer):
         "vn_1mhz_nv": 1e9 * transistors,
         "model_vn_white_nv": 1e9 * np.sqrt(buffer.noise.white),
         "model_flicker_corner_khz": 1e-3 * buffer.noise.corner,
-        "thd_pct": buffer.thd_pct(AMPLITUDE, TONE, "inverting"),
-        "transistor_thd_pct": thd_pct(time, vout, TONE, PERIODS),
+        "thd_pct": model_thd,
+        "transistor_thd_pct": transistor_thd,
+        "thd_ratio": model_thd / transistor_thd,
         "model_dc_gain_db": model_dc_gain,
         "dc_gain_db": dc_gain,
         "model_ugbw_mhz": 1e-6 * model_ugbw,
@@ -154,6 +179,7 @@ def main(argv=None):
         model_open_loop=buffer.transfer.response(frequency),
         model_noise=buffer.noise.density(data["input_noise"][0]),
         model_harmonics=model.harmonics(buffer, AMPLITUDE, TONE, "inverting"),
+        transistor_harmonics=tone(*data["inverting"][0::2], TONE, PERIODS),
     )
 
     for name, value in results.items():

@@ -34,6 +34,7 @@ let op_out = v(out)
 let op_o1 = v(xdut.o1)
 let op_x2 = v(xdut.x2)
 let op_gn = v(xdut.xout.gn)
+let op_ncm = v(xdut.ncm)
 let op_ready = v(ready)
 echo "op_inp = $&op_inp"
 echo "op_inn = $&op_inn"
@@ -41,6 +42,7 @@ echo "op_out = $&op_out"
 echo "op_o1 = $&op_o1"
 echo "op_x2 = $&op_x2"
 echo "op_gn = $&op_gn"
+echo "op_ncm = $&op_ncm"
 echo "op_ready = $&op_ready"
 * The bias block's nodes start the block decks in the same state of its latch.
 print all

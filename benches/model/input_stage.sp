@@ -25,7 +25,9 @@ Vx2 x2 0 dc @X2@
 * INPUTS AT THE FOLLOWER'S VALUES
 Vinp inp_source 0 dc @INP@ ac 1
 Rs inp_source inp 1k noisy=0
-Vinn inn_source 0 dc @INN@
+* For the pair's transfer, inn alone swings at the tone, as in the inverting connection, so the
+* floating gates follow inn through Cin.
+Vinn inn_source 0 dc @INN@ sin(@INN@ @PAIR_AMPLITUDE@ @TONE@)
 Rn inn_source inn 1k noisy=0
 
 * The blocks start from their state in the follower, so the bias latch is found set.
@@ -45,10 +47,15 @@ echo "noise_ready_a = $&noise_ready_a"
 setplot previous
 wrdata input_noise.txt inoise_spectrum
 
-* PAIR TRANSFER
-dc Vinp @INP_LOW@ @INP_HIGH@ 0.5m
+* PAIR TRANSFER AT THE TONE
+* A DC sweep would hold the floating gates on their resistors and give the bulk-driven pair alone, and
+* a fast ramp misses part of how the pair bends at the tone.
+tran @PAIR_STEP@ @PAIR_STOP@
+linearize
+let tone_ready_a = @n.xready_load.nsg13_lv_nmos[ids]
+echo "tone_ready_a = $&tone_ready_a"
 let current = i(Vsense)
-let deviation = v(inp) - @INP@
-wrdata pair_dc.txt deviation current
+let deviation = v(inp) - v(inn) - (@INP@ - @INN@)
+wrdata pair_tone.txt deviation current
 .endc
 .end

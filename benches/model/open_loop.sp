@@ -23,8 +23,10 @@ Rin in inn 100k
 Rf inn out 100k
 xdut vdd 0 inp inn out pd ready zinda
 CL out 0 33p
-* A current into out, the output stage's in the model, is the second excitation.
+* A current into out, the output stage's in the model, is the second excitation, and a current into
+* x2, the second stage's, the third.
 Iinject 0 out dc 0 ac 0
+Ix2 0 xdut.x2 dc 0 ac 0
 
 .nodeset v(ready)={vdd} v(xdut.xbias.charge)={vdd} v(xdut.xcm.vint)=0.25 v(out)={vdd-0.3} v(inn)={vdd-0.3}
 .options method=gear itl1=500 rshunt=1e15
@@ -65,9 +67,11 @@ let out_re = real(v(out))
 let out_im = imag(v(out))
 let x2_re = real(v(xdut.x2))
 let x2_im = imag(v(xdut.x2))
+let o1_re = real(v(xdut.o1))
+let o1_im = imag(v(xdut.o1))
 let coupling = v(xdut.xout.gn)/v(xdut.x2)
 let coupling_re = real(coupling)
-wrdata input_driven.txt difference_re difference_im out_re out_im x2_re x2_im coupling_re
+wrdata input_driven.txt difference_re difference_im out_re out_im x2_re x2_im o1_re o1_im coupling_re
 
 * CURRENT INTO OUT
 alter Vin acmag=0
@@ -102,6 +106,45 @@ let out_re = real(v(out))
 let out_im = imag(v(out))
 let x2_re = real(v(xdut.x2))
 let x2_im = imag(v(xdut.x2))
-wrdata current_driven.txt difference_re difference_im out_re out_im x2_re x2_im
+let o1_re = real(v(xdut.o1))
+let o1_im = imag(v(xdut.o1))
+wrdata current_driven.txt difference_re difference_im out_re out_im x2_re x2_im o1_re o1_im
+
+* CURRENT INTO X2
+alter Iinject acmag=0
+alter Ix2 acmag=1
+let attempt = 0
+let found = 0
+while attempt < 8 & found = 0
+  if attempt = 1
+    option pivtol=1e-15 pivrel=1e-5
+  end
+  if attempt = 3
+    option pivtol=1e-13 pivrel=1e-3 gmin=1e-13
+  end
+  if attempt = 4
+    option gmin=1e-12 reltol=1e-4
+  end
+  if attempt = 6
+    option reltol=1e-3 abstol=1e-13
+  end
+  ac dec 20 1e-3 1e9
+  let attempt = attempt + 1
+  if @n.xready_load.nsg13_lv_nmos[ids] > 1e-6
+    let found = 1
+  end
+end
+let stage2_ready_a = @n.xready_load.nsg13_lv_nmos[ids]
+echo "stage2_ready_a = $&stage2_ready_a"
+let difference = v(inp)-v(inn)
+let difference_re = real(difference)
+let difference_im = imag(difference)
+let out_re = real(v(out))
+let out_im = imag(v(out))
+let x2_re = real(v(xdut.x2))
+let x2_im = imag(v(xdut.x2))
+let o1_re = real(v(xdut.o1))
+let o1_im = imag(v(xdut.o1))
+wrdata stage2_driven.txt difference_re difference_im out_re out_im x2_re x2_im o1_re o1_im
 .endc
 .end
