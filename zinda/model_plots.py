@@ -57,17 +57,29 @@ def plot_noise(curves, corner, out):
 
 
 def plot_thd(curves, summary, corner, out):
-    amplitudes = np.abs(curves["model_harmonics"])[1:]
-    orders = np.arange(1, amplitudes.size + 1)
-    level = 20 * np.log10(np.maximum(amplitudes, 1e-12 * amplitudes[0]) / amplitudes[0])
-    floor = 20 * np.floor(level.min() / 20)
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
-    axis.bar(orders, level - floor, bottom=floor)
+    records = [("model", curves["model_harmonics"], -0.2)]
+    if "transistor_harmonics" in curves:
+        records.append(("transistors", curves["transistor_harmonics"], 0.2))
+    levels = []
+    for _, harmonics, _ in records:
+        amplitudes = np.abs(harmonics)[1:]
+        levels.append(20 * np.log10(np.maximum(amplitudes, 1e-12 * amplitudes[0]) / amplitudes[0]))
+    orders = np.arange(1, levels[0].size + 1)
+    floor = 20 * np.floor(min(level.min() for level in levels) / 20)
+    width = 0.8 / len(records)
+    for (label, _, shift), level in zip(records, levels):
+        axis.bar(orders + (shift if len(records) > 1 else 0.0), level - floor, width, bottom=floor, label=label)
     axis.set_xticks(orders)
     axis.set_xlabel("harmonic")
     axis.set_ylabel("dBc")
-    thd = summary["figures"]["thd_pct"]
-    axis.set_title(f"Model at -1, 400 mVpp at 100 kHz, {corner}: THD {thd:.2g}%")
+    if len(records) > 1:
+        axis.legend()
+    figures = summary["figures"]
+    title = f"-1, 400 mVpp at 100 kHz, {corner}: THD {figures['thd_pct']:.3g}% model"
+    if "transistor_thd_pct" in figures:
+        title += f", {figures['transistor_thd_pct']:.3g}% transistors"
+    axis.set_title(title, fontsize=10)
     figure.tight_layout()
     figure.savefig(out / f"model_thd_{corner}.png")
     plt.close(figure)
