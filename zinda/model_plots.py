@@ -57,29 +57,26 @@ def plot_noise(curves, corner, out):
 
 
 def plot_thd(curves, summary, corner, out):
-    figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
-    records = [("model", curves["model_harmonics"], -0.2)]
+    figures = summary["figures"]
+    records = [(f"model, THD {figures['thd_pct']:.3g}%", curves["model_harmonics"])]
     if "transistor_harmonics" in curves:
-        records.append(("transistors", curves["transistor_harmonics"], 0.2))
+        records.append((f"transistors, THD {figures['transistor_thd_pct']:.3g}%", curves["transistor_harmonics"]))
     levels = []
-    for _, harmonics, _ in records:
+    for _, harmonics in records:
         amplitudes = np.abs(harmonics)[1:]
         levels.append(20 * np.log10(np.maximum(amplitudes, 1e-12 * amplitudes[0]) / amplitudes[0]))
     orders = np.arange(1, levels[0].size + 1)
     floor = 20 * np.floor(min(level.min() for level in levels) / 20)
     width = 0.8 / len(records)
-    for (label, _, shift), level in zip(records, levels):
-        axis.bar(orders + (shift if len(records) > 1 else 0.0), level - floor, width, bottom=floor, label=label)
+    figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
+    for index, ((label, _), level) in enumerate(zip(records, levels)):
+        shift = (index - 0.5 * (len(records) - 1)) * width
+        axis.bar(orders + shift, level - floor, width, bottom=floor, label=label)
     axis.set_xticks(orders)
     axis.set_xlabel("harmonic")
     axis.set_ylabel("dBc")
-    if len(records) > 1:
-        axis.legend()
-    figures = summary["figures"]
-    title = f"-1, 400 mVpp at 100 kHz, {corner}: THD {figures['thd_pct']:.3g}% model"
-    if "transistor_thd_pct" in figures:
-        title += f", {figures['transistor_thd_pct']:.3g}% transistors"
-    axis.set_title(title, fontsize=10)
+    axis.legend()
+    axis.set_title(f"Harmonics at -1, 400 mVpp at 100 kHz, {corner}, core extracted")
     figure.tight_layout()
     figure.savefig(out / f"model_thd_{corner}.png")
     plt.close(figure)
