@@ -187,7 +187,7 @@ Picture                         Shows                                           
 ==============================  ===============================================  ===============================================
 ``doc/model_bode_tt.png``       open-loop gain at -1, transistors and model, tt  ``make model``
 ``doc/model_noise_tt.png``      input noise, buffer, input stage and model, tt   ``make model``
-``doc/model_thd_tt.png``        harmonics on the model, 400 mVpp at 100 kHz, tt  ``make model``
+``doc/model_thd_tt.png``        harmonics, model and transistors, 400 mVpp, tt   ``make model``
 ``doc/openloop_tt.png``         the follower's loop gain, tt                     ``make plots`` from ``openloop`` at tt
 ``doc/wake_tt.png``             the output after pd falls, tt                    ``make plots`` from ``wake`` at tt
 ``doc/cmrr_psrr_tt.png``        CMRR and PSRR+ against frequency, tt             ``make plots`` from ``cmrr`` and ``psrr`` at tt

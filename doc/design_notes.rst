@@ -252,11 +252,24 @@ The Python model
 ----------------
 
 The model (``zinda/model.py``) is fitted at each corner by the command bench ``model``
-(``zinda/model_bench.py``), from six ngspice runs of the blocks with zinda_ref and zinda_input
-extracted: the follower's operating point and noise, the open-loop response in the inverting
-connection, the input stage with its bias and stage 2 as load, the output stage with its bias,
-30 mismatch samples of the follower's offset, and the transistors' inverting record for the THD
-beside the model's. Building it met these failures.
+(``zinda/model_bench.py``), from seven ngspice runs of the blocks with zinda_ref and zinda_input
+extracted: the follower's operating point and noise, the open-loop responses in the inverting
+connection, the input stage with its bias and stage 2 as load, stage 2 with its bias, the output
+stage with its bias, 30 mismatch samples of the follower's offset, and the transistors' inverting
+record for the THD beside the model's. The model holds three nonlinear pieces inside the fitted
+linear loop.
+
+=============  ==================================================  ==========================
+Piece          Curve                                               Excess enters as
+=============  ==================================================  ==========================
+Pair           current into a held o1 against the input            a voltage added to the
+               difference, inn swung 10 mV at 100 kHz              input difference
+Stage 2        current into a held x2 against o1, DC, ncm held     a current into x2
+Output stage   current into a held out against x2 and out, DC      a current into out
+=============  ==================================================  ==========================
+
+Three AC runs give the responses of o1, x2 and out to the input difference, to a current into out
+and to a current into x2, and a harmonic balance solves the loop. Building it met these failures.
 
 - The first open-loop response was out over v(inp) - v(inn) in the follower. Its phase turned to
   +67 deg at 10 kHz, because the follower moves both inputs and the pair's common-mode gain
@@ -286,29 +299,48 @@ beside the model's. Building it met these failures.
 - The rational fit put a pole in the right half-plane at some orders. Each response now takes the
   least order, up to eight poles with one zero fewer, whose fit holds it within 0.5% rms, and an
   order whose fit is unstable is passed over.
+- The model's second harmonic was 3.9 times low at tt (26 uV against 102 uV, THD 0.014% against
+  0.052%), and 5.1 and 2.9 times low at slow_cold and fast_hot. Almost all of it comes from the
+  pair, because inn alone swings in the inverting connection and the pair has no tail. Its curve
+  came from a DC sweep of inp, where the pseudo-resistors hold the floating gates, so it was the
+  bulk-driven pair alone (-27 uS, second-order coefficient -1.9/V at tt), while the fitted loop
+  holds gm + gmb. The curve is now the mean of the rising and falling halves of a 10 mV sine on inn
+  at 100 kHz (-121 uS and -7.15/V at tt). The capacitive current into o1 has opposite signs on the
+  two halves and drops out of the mean. A triangle of 20 mV in 1 us gave -4.4/V and a second
+  harmonic of 62 uV, so the curve must be taken at the tone. Stage 2 (M5a on o1, through the
+  mirror) now has a curve of its own, which adds about 3.5% to the second harmonic.
+- The output stage is not the cause. A transient of the inverting connection at tt with the inner
+  nodes saved showed that gn follows 0.87 x2 + 0.013 out, and not x2 times CAB's share of 0.54 at
+  the tone, which holds MNO's gate-drain coupling to out at the fundamental only. An output surface
+  with gn tied that way moved the model's second harmonic by less than 0.1 uV, and leaving out the
+  output stage's excess altogether moves it by 0.2 uV at tt, because the inner Miller loop cancels
+  it (x2 carries 0.7 mV of second harmonic in the model and on the transistors).
 
-With these the model meets its agreement row at every corner (``signoff sim signoff/zinda.toml
-model --corner CORNER``, core extracted). Its offset sigma comes from the same 30 seeds as the
-offset bench and matches it.
+With these the model meets its agreement rows at every corner (``signoff sim signoff/zinda.toml
+model --corner tt,slow_cold,fast_hot --samples 0 -j 2``, core extracted). Its offset sigma comes
+from the same 30 seeds as the offset bench and matches it.
 
-==========  =========  ===========  ===========  =========  ===========  ===========
-Corner      noise err  model noise  transistors  THD model  THD          offset sigma
-                       at 1 MHz     at 1 MHz                transistors  (30 seeds)
-==========  =========  ===========  ===========  =========  ===========  ===========
-(unit)      %          nV/rtHz      nV/rtHz      %          %            mV
-tt          5.2        19.3         20.4         0.0097     0.040        3.49
-slow_cold   6.2        19.3         20.5         0.015      0.083        3.86
-fast_hot    4.4        19.5         20.4         0.011      0.023        2.98
-==========  =========  ===========  ===========  =========  ===========  ===========
+==========  =========  ===========  ===========  =========  ===========  =========  ============
+Corner      noise err  model noise  transistors  THD model  THD          THD ratio  offset sigma
+                       at 1 MHz     at 1 MHz                transistors             (30 seeds)
+==========  =========  ===========  ===========  =========  ===========  =========  ============
+(unit)      %          nV/rtHz      nV/rtHz      %          %                       mV
+tt          3.1        22.5         23.2         0.0495     0.0515       0.96       3.05
+slow_cold   4.8        20.4         21.4         0.0795     0.0893       0.89       3.37
+fast_hot    0.2        23.7         23.7         0.0259     0.0291       0.89       2.62
+==========  =========  ===========  ===========  =========  ===========  =========  ============
 
-At tt the model's third to sixth harmonics lie within 16% of the transistors', and its second
-harmonic is 4.6 times low. The static curves carry no charge, so a nonlinear capacitance (the output
-devices' junctions, for one) is a candidate; it was not traced. The model's open-loop figures
-agree with the data that they were fitted to within 0.1 dB, 1.4% and 0.7 deg.
+The model's second harmonic lies within 12% of the transistors' at every corner (98 against
+102 uV at tt, 158 against 178 uV at slow_cold, 50 against 55 uV at fast_hot). Its third to seventh
+harmonics are 0.3 to 1.3 times the transistors', and the largest of them on either side (13 uV at
+fast_hot) lies 83 dB below the fundamental, so they move the THD little. They were not traced
+further (``doc/model_thd_tt.png``). The model's open-loop figures agree with the data that they
+were fitted to within 0.1 dB, 0.2% and 0.7 deg.
 
 On the copy that carries the planted fault of M5b at 0.4 um, the same bench at tt fitted a DC gain
 of 55.8 dB (66.0 dB on the design), a systematic offset of 19.2 mV (0.28 mV) and a THD of 0.022%
-(0.0097%), and the noise error rose to 8.6%.
+(0.0097%), and the noise error rose to 8.6%. These figures come from the model with the pair's DC
+curve, and the fault was not run again since.
 
 Crossings
 ---------
