@@ -19,7 +19,7 @@ xbias vdd 0 pd vbn vbp pd_b tie tie_b ready ibias vrn zinda_bias
 xin vdd 0 inp inn o1 ncm ibias pd pd_b tie tie_b isns vcmc_couple zinda_input
 xcm vdd 0 isns vcmc_drive ibias vbp pd pd_b tie tie_b zinda_cmloop
 xs2 vdd 0 o1 ncm x2 pd pd_b zinda_stage2
-xout vdd 0 o1 x2 out vrn pd pd_b tie tie_b zinda_output
+xout vdd 0 o1 x2 out vrn pd pd_b tie tie_b vbp zinda_output
 
 * LOOP BREAK
 * Voltage and current injection at vcmc (Middlebrook's double injection), so the loop gain carries

@@ -1,9 +1,16 @@
-.subckt zinda_output vdd vss o1 x2 out vrn pd pd_b tie tie_b
+.subckt zinda_output vdd vss o1 x2 out vrn pd pd_b tie tie_b vbp
 
 * OUTPUT DEVICES
 XMPO out x2 vdd vdd sg13_lv_pmos w=150u l=0.5u ng=20  ; 15 x M6a, short and wide for gm/ID with little gate on x2
 XMNO out gn sn vss sg13_lv_nmos w=60u l=1u ng=8    ; 60 vrn units at 7.5 um fingers, about 110 uA at tt
-XMFO sn pd_b vss vss sg13_lv_nmos w=60u l=0.13u ng=8 ; footer scaled like the replica's
+XMFO sn soft vss vss sg13_lv_nmos w=60u l=0.13u ng=8 ; footer scaled like the replica's
+
+* FOOTER SOFT START
+* The footer's gate is charged from a copy of the reference after pd falls, so MNO sinks little
+* until stage 2, which wakes with the same reference, has pulled x2 down and MPO conducts.
+XMSP soft vbp vdd vdd sg13_lv_pmos w=1.3u l=2u       ; Iref/12 into XCSS, 0.05 to 0.12 V/us over the corners
+XMSN soft pd vss vss sg13_lv_nmos w=0.5u l=0.13u     ; empties XCSS within the power-down pulse
+XCSS soft vss cap_cmim w=26u l=26u                    ; 1 pF
 
 * CLASS-AB COUPLING
 XCAB gn x2 cap_cmim w=36u l=36u                       ; 2 pF against the gate of MNO
@@ -25,5 +32,6 @@ Cp_cc2 c2 vss 50f
 * WIRE LOADS
 Cw_out out vss 20f
 Cw_gn gn vss 5f
+Cw_soft soft vss 2f
 
 .ends zinda_output

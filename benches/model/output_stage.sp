@@ -12,7 +12,7 @@ Xready_load vdd ready 0 0 sg13_lv_nmos w=0.5u l=0.5u
 * OUTPUT STAGE WITH ITS BIAS
 xref vdd 0 pd pd_b vbn vbp zinda_ref
 xbias vdd 0 pd vbn vbp pd_b tie tie_b ready ibias vrn zinda_bias
-xout vdd 0 o1 x2 out vrn pd pd_b tie tie_b zinda_output
+xout vdd 0 o1 x2 out vrn pd pd_b tie tie_b vbp zinda_output
 Vo1 o1 0 dc @O1@
 Vx2 x2 0 dc @X2@
 
