@@ -32,7 +32,7 @@ let dg1 = 1000*(v(xdut.xin.g1)-v(xdut.ibias))
 let dg2 = 1000*(v(xdut.xin.g2)-v(xdut.ibias))
 echo "dg1_mv = $&dg1"
 echo "dg2_mv = $&dg2"
-save out ready sup xdut.xin.g1 xdut.xin.g2 xdut.ibias
+save out inn vdd ready sup xdut.xin.g1 xdut.xin.g2 xdut.ibias
 tran 10n 60u
 let vhalf = v(sup)[0]/2
 meas tran tready when v(ready)=$&vhalf rise=1
@@ -45,6 +45,18 @@ let dg12_ready_mv = 1000*(g1_ready-g2_ready)
 echo "ready_us = $&ready_us"
 echo "dg1q_ready_mv = $&dg1q_ready_mv"
 echo "dg12_ready_mv = $&dg12_ready_mv"
+
+* INN WELL FORWARD BIAS
+let well_inn = v(vdd) - v(inn)
+let well_forward = -1
+meas tran well_forward max well_inn from=2u to=60u
+if well_forward < 0
+  echo "ERROR: no forward bias of the inn well measured"
+  quit 1
+end
+let well_forward_mv = 1000*well_forward
+echo "well_forward_mv = $&well_forward_mv"
+
 linearize out
 let start = 2.005e-6
 
@@ -53,6 +65,10 @@ let at_release = -1
 meas tran at_release find v(out) at=2.005u
 let lowest = 10
 meas tran lowest min v(out) from=2.005u to=20u
+if at_release < 0 | lowest > 1
+  echo "ERROR: no output level measured after the release"
+  quit 1
+end
 let dip_mv = 1000*(at_release - lowest)
 echo "dip_mv = $&dip_mv"
 let final_settle_us = $op_out
