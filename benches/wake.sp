@@ -61,6 +61,8 @@ linearize out
 let start = 2.005e-6
 
 * DIP BELOW THE POWER-DOWN LEVEL
+* Some mismatch draws float out above its final value in power-down, and out must then fall. The
+* dip is taken below the lower of the two levels, so a monotonic fall counts nothing.
 let at_release = -1
 meas tran at_release find v(out) at=2.005u
 let lowest = 10
@@ -69,7 +71,8 @@ if at_release < 0 | lowest > 1
   echo "ERROR: no output level measured after the release"
   quit 1
 end
-let dip_mv = 1000*(at_release - lowest)
+let final_level = $op_out
+let dip_mv = 1000*(min(at_release, final_level) - lowest)
 echo "dip_mv = $&dip_mv"
 let final_settle_us = $op_out
 wrdata wake.txt v(out)
