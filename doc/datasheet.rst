@@ -172,10 +172,12 @@ Known limitations
 - The input noise is 23.2 nV/rtHz at 1 MHz at tt and about 60 nV/rtHz at 100 kHz, but it rises
   below the loop's Rk corner near 14 kHz, to about 300 nV/rtHz at 10 kHz, where Rk's thermal noise
   reaches the gates through Ccm (``doc/noise.png``).
-- After pd falls, the output first dips from its power-down level for about 3 us, by 376 mV (tt),
-  709 mV (slow_cold, from 0.71 V to vss) and 464 mV (fast_hot), because the output stage's sink
-  comes up before its source. It then settles within the wake-up row. A load must tolerate the
-  output near vss for that time.
+- After pd falls, the output first falls below its power-down level by 43.5 mV (tt), 56.0 mV
+  (slow_cold) and 40.6 mV (fast_hot) before it rises to its final value, and the inn well of a
+  follower is forward-biased by up to 461 mV (tt). The output stage's sink now opens on a ramp after
+  its source, and what remains is stage 2's wake-up coupled through the Miller capacitors. The own
+  rows ``wake_dip`` and ``wake_well_forward`` are not met. Before pd falls the well already sits
+  418 mV forward at tt on the output's power-down leakage.
 - The gain margin (9.46 dB at fast_hot, 9.01 dB worst sample) and the overshoot of a 10 mV step
   (40.5% at fast_hot) miss the own rows after three recorded attempts (design notes, gain margin).
 

@@ -193,10 +193,10 @@ Output dip at wake-up
 ---------------------
 
 When pd falls, ``vrn`` and MNO's gate come up with the reference within about 1 us, while x2 is
-still high from power-down and MPO is off. MNO then pulls out to vss for about 2.5 us before stage 2
-turns MPO on. The wake bench prints the dip below the power-down level (``dip_mv``): 374 mV at tt
-and 709 mV at slow_cold, where out floats at 0.71 V in power-down. Two repairs were tried and not
-kept:
+still high from power-down and MPO is off. With its footer switched by ``pd_b``, MNO pulled out to
+vss for about 2.5 us before stage 2 turned MPO on. The wake bench prints the fall below the
+power-down level (``dip_mv``) and the largest forward bias of the inn well from the fall of pd
+(``well_forward_mv``). Two repairs were tried and not kept:
 
 - Closing MNO's footer only once MPO conducts, with a latch. At slow_cold the follower overshot with
   MPO alone, MPO turned off before the latch had set, and out stayed 0.36 V high with no sink.
@@ -204,7 +204,75 @@ kept:
   so the dip at fast_hot grew to 333 mV, and the operating point found a second state with out
   0.09 V low.
 
-The dip is stated in the datasheet. The settling time after pd falls still meets the wake row.
+The footer's gate (``soft``) is now charged by a copy of the reference (Iref/12 into 1 pF), so it
+rises at 0.05 to 0.12 V/us over the corners and MNO stays weak until stage 2, which wakes with the
+same reference, has pulled x2 down. ``pd`` empties the capacitor. No latch decides when the sink
+comes, so an overshoot made by MPO alone waits at most for the ramp. At rest ``soft`` sits at vdd
+like ``pd_b`` before, and the openloop figures did not move. Two other repairs were simulated by hand
+on the wake deck and not kept:
+
+- Tying gn only in power-down and leaving it to its gate resistor after pd falls. MNS1 conducts only
+  once x2 is low, so gn was still 70 mV below ``vrn`` 60 us later, and the weak output stage rang
+  for 20 us at slow_cold (wake 17.7 us at tt).
+- Charging the footer's gate from vdd through a 0.15 x 20 um PMOS on ``pd``. Its current spreads
+  about five times over the corners, more than the time x2 takes to fall: 44 mV at fast_hot, and
+  out at slow_cold swung 98 mV above its final value before the sink came. A longer device settled
+  slow_cold only after 45 us.
+
+The part of the dip that remains comes from stage 1 and stage 2 and not from MNO. Before MPO
+conducts, x2 falls about 0.3 V from vdd and o1 falls back from its wake-up excursion near vdd, and
+both pull out down through Cc2 and Cc1. With the footer held off by an ideal source until after x2
+had fallen, out still fell 55 mV at slow_cold. x2 falls late because M5b sees ``ncm`` only through
+its 1 us filter.
+
+.. list-table:: Wake-up with the core extracted (``signoff sim signoff/zinda.toml wake --corner
+   tt,slow_cold,fast_hot --samples 0``)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - ``dip_mv`` before
+     - 376
+     - 363
+     - 464
+   * - ``dip_mv`` now
+     - 43.5
+     - 56.0
+     - 40.6
+   * - ``well_forward_mv`` before
+     - 778
+     - 754
+     - 734
+   * - ``well_forward_mv`` now
+     - 461
+     - 447
+     - 416
+   * - ``settle_us`` before
+     - 10.4
+     - 8.8
+     - 8.4
+   * - ``settle_us`` now
+     - 10.4
+     - 9.7
+     - 8.4
+
+The figures before the change come from the same run on the previous cells. That wake deck did not
+yet print the well's forward bias, so it was measured on the run's own deck by hand with the same
+window.
+
+Over 20 mismatch samples at slow_cold (``--samples 20``) the wake takes 8.9 to 11.0 us and the dip
+is 53 to 95 mV. In three samples MPO leaks more than MNO's stack, out floats at 0.70 V in
+power-down and must fall to 0.45 V. It waits there until the footer opens near 8 us, then falls
+past its final value by about 90 mV, because gn is tied to ``vrn`` until ``ready`` and MNO gives no
+class-AB relief while stage 2 brings x2 down from vdd. The wake bench therefore takes the dip below
+the lower of the power-down level and the final value, so that a monotonic fall counts nothing.
+
+The inn well is forward-biased before pd falls too. In power-down MNO's stack leaks more than MPO
+(0.79 nA against 0.48 nA at tt), so out falls until M2's source-well junction carries the
+difference, and the pd bench prints 418 mV at tt (``vsw_m2_mv``). The own rows ``wake_dip`` and
+``wake_well_forward`` are not met and are listed in ``signoff/pending``.
 
 Slow supply ramps
 -----------------

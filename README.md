@@ -91,8 +91,9 @@ drc-magic`) and our own measurement of LU.b and the wide-metal spacings (`make r
 
 Not met, and listed in `signoff/pending` with their figures: the step back down at tt and slow_cold
 and the forward bias of the input well that it causes, and the own rows for the gain margin and
-the step overshoot (three recorded attempts, see the design notes). After pd falls the output dips by up to
-0.71 V (slow_cold) for about 3 us before it settles; the datasheet states it.
+the step overshoot (three recorded attempts, see the design notes), and the own rows for the output's
+fall after pd falls (56.0 mV at slow_cold against 50 mV) and the inn well's forward bias during the
+wake-up (461 mV at tt against 400 mV).
 The four leaf cells not yet drawn (`zinda_bias`, `zinda_stage2`, `zinda_output`, `zinda_cmloop`) and
 the whole macro's top cell, LEF and symbol are listed there too, and the next lock's limits files
 for the four cells sit unchanged in `signoff/`.
