@@ -262,6 +262,12 @@ The figures before the change come from the same run on the previous cells. That
 yet print the well's forward bias, so it was measured on the run's own deck by hand with the same
 window.
 
+The soft start costs the 1 us supply ramp at tt some time. MPO alone lifts out 50 mV past its final
+value before the footer opens, so the powerup bench settles only at ``ready``, 10.8 us after the ramp
+instead of 4.3 us, and the reference's copy in the bias cell moves by 0.7% meanwhile, which puts its
+settling at 4.8 us instead of 0.8 us. Both stay within their rows (``signoff sim signoff/zinda.toml
+powerup --corner tt,slow_cold,fast_hot --samples 0``).
+
 Over 20 mismatch samples at slow_cold (``--samples 20``) the wake takes 8.9 to 11.0 us and the dip
 is 53 to 95 mV. In three samples MPO leaks more than MNO's stack, out floats at 0.70 V in
 power-down and must fall to 0.45 V. It waits there until the footer opens near 8 us, then falls
