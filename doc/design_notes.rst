@@ -678,6 +678,71 @@ supply is near 0.5 V and the slower actuator leaves the gates' difference from t
 Rk corner moved from 0.43 MHz to 14 kHz, and no row covers it. The step down now settles at
 fast_hot (10.3 us) and still misses at tt (23.0 us) and slow_cold (36.9 us), and the input well's forward bias is unchanged.
 
+Pair supply limiter
+-------------------
+
+A 0.2 V follower step down to VDD-0.3 V does not settle within 20 us at tt and slow_cold and
+forward-biases the inn well by 0.75 to 0.78 V. Hand-run copies of the cmstep deck that saved o1, o2,
+``ncm``, x2, gn, the gates and the bias line (core extracted, tt) show the sequence. Within the
+100 ns edge g1 falls 0.15 V with inp through Cin, M1's current surges, x2 rises 0.4 V and kicks gn
+from 0.38 to 0.70 V through CAB, and out falls from 0.70 V to 2 mV. inn follows out and g2 falls to
+-15 mV, so both sides of the tail-less pair carry many times their current and o1 and o2 sit within
+50 mV of vdd. The follower is then open until the pair-current loop has pulled the gates back up
+through Rk and Ccm, which takes 1.4 us at tt. A bound on gn alone cannot help, because x2 and gn
+only follow a first stage that has lost its differential gain.
+
+We tried a limiter on the input cell's supply and did not keep it. The input cell ran from a node
+``vpair``, fed by a PMOS (180 x 0.5 um, gate on the reference's ``vbp``, in ``zinda_cmloop``) that
+sits in triode at rest with about 25 mV across it and saturates near twice the cell's current (about
+26 uA at tt against 13 uA). A 1 x 0.13 um PMOS held ``vpair`` at vdd in power-down. A common-mode
+surge then pulls ``vpair`` down with the gates, so the pair's source-gate and source-well voltages
+stay near their rest values and the pair keeps its differential gain. During the down step at tt x2
+moved by 40 mV and gn by 30 mV. The layout of ``zinda_input`` needs no change for this, but its vdd
+pin goes to ``vpair`` rather than to the macro's rail.
+
+Figures with the core extracted (``signoff sim signoff/zinda.toml BENCH --corner
+tt,slow_cold,fast_hot --samples 0``), tt, slow_cold and fast_hot in each cell:
+
+==============================  ======================  ======================
+Figure                          Design                  Limiter 180 um
+==============================  ======================  ======================
+Down step settling (us)         23.0, 36.9, 10.3        1.99, 1.67, 0.79
+Well forward bias (mV)          780, 751, 748           418, 381, 385
+Up step settling (us)           3.14, 12.0, 1.67        2.97, 2.68, 1.60
+Follower gain margin (dB)       10.07, 9.88, 9.46       10.78, 10.44, 10.43
+Follower phase margin (deg)     61.0, 66.7, 53.1        64.9, 70.7, 57.1
+Unity-gain frequency (MHz)      3.75, 3.24, 4.55        3.91, 3.37, 4.69
+10 mV step overshoot (%)        28.7, 21.6, 40.5        19.5, 14.5, 26.1
+Loop crossover (kHz)            434, 385, 329           273, 218, 222
+Loop gain margin (dB)           14.8, 14.8, 18.1        18.6, 19.5, 21.0
+Quiescent power, tt (uW)        125.8                   125.75
+==============================  ======================  ======================
+
+Two faults stopped it.
+
+- The operating point. Newton's method landed in a state with ``vpair`` near 0.3 V, ``vbp`` and
+  ``pd_b`` far from their levels and 9 mA in the supply, which is not the circuit's. With ``vpair``
+  and ``vbp`` guessed in every bench's nodeset, the openloop, inverting and cmloop benches found
+  their points at slow_cold, and the step bench did once its transient was repeated with the
+  search's settings as in cmstep. The offset bench with 30 samples at slow_cold still missed the
+  point in 4 samples (9, 17, 20 and 24) in all 8 tries, so the offset row could not be measured.
+  A guess of ``pd_b`` as well brought back three of them, one of which read 10.5 mV.
+- The pair-current loop's slow path through Ra. The limiter's triode resistance degenerates the
+  pair's common-mode transconductance, so the loop crosses over lower, and the loop broken at
+  ``vcmc`` shows a mode near 2.5 kHz at slow_cold whose peak grows as the limiter narrows (42 dB on
+  the design, 53 dB at 200 um, 59 dB at 180 um). At 160 um its phase turned through +180 deg at
+  59 dB, so the cmloop bench gave a gain margin of -58.9 dB, although a 2 ms transient of the closed
+  loop after a 10 mV step at slow_cold showed no oscillation. Ra of 800 kOhm damped the mode
+  (20.6 dB) but moved ``vcmc``'s rest level to 220 mV below the bias line, and 200 kOhm made it
+  worse.
+
+The width sets a trade between the step and that mode. On hand-run decks at tt, 120 um (45 mV at
+rest) settled the down step in 0.35 us with 313 mV of forward bias, 160 um in 0.98 us with 360 mV,
+200 um in 3.4 us with 506 mV and 240 um in 16.9 us with 768 mV. An ideal limiter of 33 uA with a
+20 mV knee gave 11.0 us and 611 mV. A limiter that keeps the loop's low-frequency gain needs a sharper
+knee than one device gives, or a bias line that does not follow ``vpair``, which MR's source on the
+input cell's supply prevents.
+
 Supply level for the ties
 -------------------------
 
