@@ -8,6 +8,8 @@ XMFO sn pd_b vss vss sg13_lv_nmos w=60u l=0.13u ng=8 ; footer scaled like the re
 * CLASS-AB COUPLING
 XCAB gn x2 cap_cmim w=36u l=36u                       ; 2 pF against the gate of MNO
 Cp_cab x2 vss 100f
+XCff o1 gn cap_cmim w=36u l=36u                       ; 2 pF, drives MNO from o1 above the inner loop's crossover
+Cp_cff gn vss 100f
 XMNSr nsg nsg vrn vss sg13_lv_nmos w=10u l=1u        ; replica diode of the gate resistor
 XMPns nsg x2 vdd vdd sg13_lv_pmos w=0.15u l=4u        ; about 20 nA, a 1:500 copy of M6a
 XMNS1 gn nsg vrn vss sg13_lv_nmos w=1u l=1u          ; 1:10 of the replica at its own length, near 10 MOhm
@@ -16,7 +18,7 @@ XMTp3 gn tie_b vrn vrn sg13_lv_pmos w=4u l=1u
 
 * COMPENSATION
 XCc1 o1 c1 cap_cmim w=47u l=47u                       ; 3.3 pF, unity gain at 3.4 to 4.8 MHz over the corners
-XRz1 c1 out vss rppd w=1u l=24u b=0                   ; 6 kOhm, its zero keeps 48 deg at fast_hot with the core extracted
+XRz1 c1 out vss rppd w=1u l=20u b=0                   ; 5 kOhm, its zero sets the unity-gain frequency at slow_cold
 Cp_cc1 c1 vss 100f
 XCc2 x2 c2 cap_cmim w=56u l=56u                       ; 4.7 pF, larger than Cc1 so the inner loop keeps the output pair damped
 XRz2 c2 out vss rppd w=1u l=25u b=0                   ; 6.5 kOhm, a larger zero flattens the loop gain up to the output poles
