@@ -675,11 +675,14 @@ def draw_input():
     stack(cell, 113.5, ncm, 2, 3)
 
     # SHUNT CAPACITOR CR2
-    # Two units whose sides sit on the Vmim pitch, stacked, plates joined
+    # Three units whose sides sit on the Vmim pitch, stacked, plates joined, the Cin-sized one below
     shunt = 57.3
     place(cell, device("cmim", w="13.74u", l="4.92u"), shunt, 0.0)
     place(cell, device("cmim", w="8.7u", l="3.66u"), shunt, 6.12)
+    place(cell, device("cmim", w="17.52u", l="28.86u"), shunt, -30.06)
     rect(cell, TOPMETAL1, shunt - 0.06, 4.9, shunt + 8.76, 6.14)
+    rect(cell, TOPMETAL1, shunt - 0.06, -1.26, shunt + 13.8, 0.06)
+    rect(cell, METAL5, shunt - 0.6, -1.8, shunt + 14.34, 0.6)
     rect(cell, TOPMETAL1, shunt + 12.0, o2_far - 0.82, shunt + 16.9, 4.98)
     stack(cell, shunt + 16.0, o2_far, 2, 6)
     rect(cell, METAL5, shunt - 2.4, ncm - 0.6, shunt - 0.5, 10.38)
