@@ -83,9 +83,11 @@ XR1 o1 ncm vss rhigh w=0.5u l=474u b=0                ; 1.4 MOhm, A1 limited by 
 XR2 o2 ncm vss rhigh w=0.5u l=474u b=0
 * CR sits across R2 alone. M4 becomes a diode above the load's corner and M3 mirrors the inn current
 * into o1. A shunt across R1 too would feed ncm into o1 with the wrong sign above gm3/CR.
-XCR2a o2 ncm cap_cmim w=13.74u l=4.92u                ; 150 fF with CR2b
-XCR2b o2 ncm cap_cmim w=8.7u l=3.66u                  ; two units on the Vmim pitch give the 10 x 10 um value within 0.1%
-XCR2c o2 ncm cap_cmim w=17.52u l=28.86u              ; a Cin unit, 0.9 pF in all, so ncm follows o2 against the loads' 0.75 pF of gate
+* CR2 is large against the 0.75 pF of gate on ncm, so that M3 mirrors the inn current at MHz as M1 sends
+* the inp current, and a common-mode step does not reach o1.
+XCR2a o2 ncm cap_cmim w=13.74u l=4.92u                ; three units on the Vmim pitch, 0.9 pF in all
+XCR2b o2 ncm cap_cmim w=8.7u l=3.66u
+XCR2c o2 ncm cap_cmim w=17.52u l=28.86u               ; a Cin unit
 
 * POWER-DOWN CLAMPS
 XMC1 o1 pd vss vss sg13_lv_nmos w=0.3u l=0.13u

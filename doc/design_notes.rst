@@ -123,8 +123,8 @@ Gain margin of the follower's loop
 ----------------------------------
 
 The gain margin is an own row of at least 10 dB at every corner and mismatch sample, beside a row of
-at most 25% overshoot for a 10 mV follower step (bench ``step``). Both stay open after the three
-attempts below. Figures are from ``signoff sim signoff/zinda.toml openloop`` and ``step`` at the
+at most 25% overshoot for a 10 mV follower step (bench ``step``). Both stayed open after the three
+attempts below, and the change in the next section meets them. Figures are from ``signoff sim signoff/zinda.toml openloop`` and ``step`` at the
 corner named, on the schematic for the first two attempts and with the core extracted for the
 kept design.
 
@@ -156,6 +156,72 @@ fast_hot or from an output stage that can afford more current.
 The step overshoot does not follow the phase margin alone. A 10 mV step overshoots 29% at tt with
 58 deg, because the LHP zero of Rz1 and Cc1 shows in the closed-loop response. A larger Rz1 lowers
 the overshoot at tt and raises it at fast_hot.
+
+The load mirror's path and a feedforward to MNO
+-----------------------------------------------
+
+We fitted the follower's loop gain at each corner with the model's rational fit
+(``zinda.model.fit_transfer_order``, 1 mHz to 100 MHz) from ``signoff sim signoff/zinda.toml openloop
+step --corner tt,slow_cold,fast_hot --samples 0`` on 598539d, core extracted.
+
+=========  ========  =====  =====  ===============  =================  ===============================
+Corner     UGBW      PM     GM     Phase crossing   Output pole pair   Doublets below UGBW (pole/zero)
+=========  ========  =====  =====  ===============  =================  ===============================
+slow_cold  3.24 MHz  66.7   9.88   15.5 MHz         20.1 MHz, Q 1.17   0.36/0.40, 1.49/2.44 MHz
+tt         3.75 MHz  61.0   10.07  14.7 MHz         20.3 MHz, Q 1.05   0.71/0.94, 2.44/3.47 MHz
+fast_hot   4.55 MHz  53.1   9.46   13.7 MHz         20.7 MHz, Q 0.97   0.50/0.69, 3.31/4.92 MHz
+=========  ========  =====  =====  ===============  =================  ===============================
+
+Two things came out of the fit and of AC runs of the same decks with edited netlists.
+
+- The overshoot is not set by the loop's margins. The loop's own closed loop, L/(1+L), overshoots 7,
+  9 and 13% at slow_cold, tt and fast_hot, where the step bench gives 21.6, 28.7 and 40.5%. The
+  follower's response from inp over L/(1+L) is one below 300 kHz and rises to 1.3 dB at 1 MHz and
+  2.2 dB at 3 MHz (tt). A step on inp moves the input common mode. M1 sends its share of the
+  tail-less pair's common-mode current into o1 directly, while M2's share reaches o1 only through
+  M4, ``ncm`` and M3, and at MHz ``ncm`` follows o2 only through CR2 (150 fF) against about 0.75 pF
+  of gate (M3, M4, M3s). In a common-mode AC run at 1 MHz (tt) o2 moved 10.4 V/V and ``ncm`` 2.1 V/V,
+  and the CMRR falls from 66 dB at 10 kHz to 11 dB at 1 MHz.
+- The unity-gain frequency spreads 1.40 times from slow_cold to fast_hot, mostly with Cc1's MIM
+  corner, while the output pole pair stays near 20 MHz. A CL of 25 pF instead of 33 pF gave 0.9 dB
+  more gain margin at fast_hot, and 30% more output current 0.3 dB.
+
+A larger CR2 alone (150 fF, 450 fF and 1 pF added) lowered the overshoot at fast_hot to 31.1, 26.7
+and 24.6%, but raised the unity-gain frequency, and the gain margin at fast_hot fell to 8.45, 7.90 and
+7.62 dB. Sixteen settings of Cc1, Rz1, Rz2 and Cc2 on top of it traded phase margin against gain
+margin at fast_hot, and none held 3.2 MHz at slow_cold with 10 dB and 45 deg at fast_hot. A
+capacitor from o1 to gn then drives MNO from o1 above the inner loop's crossover, where x2 lags o1
+(nested Miller with a feedforward stage). On the larger CR2 it gave 1.9 dB more gain margin at
+fast_hot with 1 pF, and a real zero near 9 MHz in the fit.
+
+The change as built:
+
+- CR2 is 0.9 pF, a Cin-sized unit (17.52 x 28.86 um) beside the two small ones, drawn below them in
+  zinda_input.
+- Cff, 2 pF (36 x 36 um, like CAB), from o1 to gn in zinda_output, with its bottom plate on gn.
+- Rz1 is 5 kOhm (20 um of rppd), which sets the unity-gain frequency at slow_cold back to 3.22 MHz.
+
+Nothing moves at DC, so the offset, the DC gain and the quiescent power stay as they were. The same
+capacitor returned to x2 instead of gn gave nearly the same loop (10.9 dB and 24% at fast_hot), since
+x2 drives gn through CAB. Figures with the core extracted, from ``signoff sim signoff/zinda.toml
+openloop step --corner tt,slow_cold,fast_hot --samples 20`` on the change (before in parentheses):
+
+=====================================  ==============  ==============  ==============  ===========
+Figure                                 slow_cold       tt              fast_hot        Limit
+=====================================  ==============  ==============  ==============  ===========
+Unity-gain frequency (MHz)             3.22 (3.24)     3.81 (3.75)     4.71 (4.55)     3
+Worst of 20 samples (MHz)              3.10 (3.02)                                     3
+Phase margin (deg)                     67.4 (66.7)     61.8 (61.0)     54.2 (53.1)     45
+Gain margin (dB)                       12.25 (9.88)    11.91 (10.07)   10.81 (9.46)    10 (own)
+Worst of 20 samples (dB)                                               10.23 (9.01)    10 (own)
+Overshoot, 10 mV step (%)              11.9 (21.6)     15.4 (28.7)     21.8 (40.5)     25 (own)
+Output pole pair (fit)                 17.8 MHz, Q 0.97  18.0 MHz, Q 0.90  18.6 MHz, Q 0.84
+=====================================  ==============  ==============  ==============  ===========
+
+The larger CR2 grew zinda_input by one unit's height along its lower edge (signoff's area figure
+from 23,513 to 31,444 um²). Cff also couples o1's large-signal excursions onto gn, and the
+common-mode step up at slow_cold took 15.7 us instead of 12.0 us in a hand run of the cmstep deck
+with the edited netlist.
 
 MNO's gate resistor and the ibias sink
 --------------------------------------
