@@ -204,19 +204,23 @@ The change as built:
 Nothing moves at DC, so the offset, the DC gain and the quiescent power stay as they were. The same
 capacitor returned to x2 instead of gn gave nearly the same loop (10.9 dB and 24% at fast_hot), since
 x2 drives gn through CAB. Figures with the core extracted, from ``signoff sim signoff/zinda.toml
-openloop step --corner tt,slow_cold,fast_hot --samples 20`` on the change (before in parentheses):
+openloop step --corner tt,slow_cold,fast_hot --samples 20`` on the change:
 
-=====================================  ==============  ==============  ==============  ===========
-Figure                                 slow_cold       tt              fast_hot        Limit
-=====================================  ==============  ==============  ==============  ===========
-Unity-gain frequency (MHz)             3.22 (3.24)     3.81 (3.75)     4.71 (4.55)     3
-Worst of 20 samples (MHz)              3.10 (3.02)                                     3
-Phase margin (deg)                     67.4 (66.7)     61.8 (61.0)     54.2 (53.1)     45
-Gain margin (dB)                       12.25 (9.88)    11.91 (10.07)   10.81 (9.46)    10 (own)
-Worst of 20 samples (dB)                                               10.23 (9.01)    10 (own)
-Overshoot, 10 mV step (%)              11.9 (21.6)     15.4 (28.7)     21.8 (40.5)     25 (own)
-Output pole pair (fit)                 17.8 MHz, Q 0.97  18.0 MHz, Q 0.90  18.6 MHz, Q 0.84
-=====================================  ==============  ==============  ==============  ===========
+==========================  ===========  ===========  ===========  ========
+Figure                      slow_cold    tt           fast_hot     Limit
+==========================  ===========  ===========  ===========  ========
+UGBW (MHz)                  3.22         3.81         4.71         3
+UGBW, worst sample (MHz)    3.10         3.69         4.60         3
+Phase margin (deg)          67.4         61.8         54.2         45
+PM, worst sample (deg)      66.4         60.9         53.3         45
+Gain margin (dB)            12.25        11.91        10.81        10 (own)
+GM, worst sample (dB)       10.97        10.97        10.23        10 (own)
+Overshoot (%)               11.9         15.4         21.8         25 (own)
+Output pole pair (MHz, Q)   17.8, 0.97   18.0, 0.90   18.6, 0.84
+==========================  ===========  ===========  ===========  ========
+
+Before the change the worst samples were 3.02 MHz and 9.01 dB, both at slow_cold, and the figures at
+the corners are those of the first table, with overshoots of 21.6, 28.7 and 40.5%.
 
 The larger CR2 grew zinda_input by one unit's height along its lower edge (signoff's area figure
 from 23,513 to 31,444 um²). Cff also couples o1's large-signal excursions onto gn, and the
