@@ -444,15 +444,20 @@ crossing:
 - The common-mode step up settles within 20 us (8.77 us or less).
 - CMRR at least 60, 55 and 26 dB at DC, 10 kHz and 100 kHz (66.5, 63.8 and 28.7 dB or more).
 
-Three rows miss, the same three that stand open at the main corners:
+Three rows missed, the same three that stood open at the main corners:
 
-- Gain margin of the follower's loop, at least 10 dB. It is 9.9 dB at ff_hot_low, 9.2 dB at
+- Gain margin of the follower's loop, at least 10 dB. It was 9.9 dB at ff_hot_low, 9.2 dB at
   ff_cold_high, 9.4 dB at ff_wcs and 9.7 dB at ff_bcs.
-- Overshoot of the 10 mV follower step, at most 25%. It is 26.9% at ss_cold_low, 34.1% at
+- Overshoot of the 10 mV follower step, at most 25%. It was 26.9% at ss_cold_low, 34.1% at
   ff_hot_low, 35.8% at ss_bcs and 35.5% at ff_bcs.
 - Forward bias of an input well through the common-mode steps, at most 400 mV. It misses at every
   crossing, with 751 mV at ss_cold_low, 699 mV at ff_hot_low, 881 mV at ff_cold_high and 779 to
   780 mV at the passive crossings.
+
+With the stability change (the load mirror's path and the feedforward to MNO), ``signoff sim
+crossings/crossings.toml openloop step -j 2`` gave at every crossing a gain margin of 10.9 dB
+(ff_cold_high) or more, an overshoot of 19.5% (ss_bcs) or less, a phase margin of 55.8 deg or more
+and a unity-gain frequency of 3.17 MHz (ss_wcs) or more, so the first two rows are now met there.
 
 ``vcmc`` rests between 90 mV below the bias line (ss_cold_low) and 100 mV above it (ff_cold_high).
 No row judges it. Before the noise change the same benches gave the same misses, with 16.2 dB or
