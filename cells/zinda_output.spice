@@ -1,9 +1,16 @@
-.subckt zinda_output vdd vss o1 x2 out vrn pd pd_b tie tie_b
+.subckt zinda_output vdd vss o1 x2 out vrn pd pd_b tie tie_b vbp
 
 * OUTPUT DEVICES
 XMPO out x2 vdd vdd sg13_lv_pmos w=150u l=0.5u ng=20  ; 15 x M6a, short and wide for gm/ID with little gate on x2
 XMNO out gn sn vss sg13_lv_nmos w=60u l=1u ng=8    ; 60 vrn units at 7.5 um fingers, about 110 uA at tt
-XMFO sn pd_b vss vss sg13_lv_nmos w=60u l=0.13u ng=8 ; footer scaled like the replica's
+XMFO sn soft vss vss sg13_lv_nmos w=60u l=0.13u ng=8 ; footer scaled like the replica's
+
+* FOOTER SOFT START
+* The footer's gate is charged from a copy of the reference after pd falls, so MNO sinks little
+* until stage 2, which wakes with the same reference, has pulled x2 down and MPO conducts.
+XMSP soft vbp vdd vdd sg13_lv_pmos w=1.3u l=2u       ; Iref/12 into XCSS, 0.05 to 0.12 V/us over the corners
+XMSN soft pd vss vss sg13_lv_nmos w=0.5u l=0.13u     ; empties XCSS within the power-down pulse
+XCSS soft vss cap_cmim w=26u l=26u                    ; 1 pF
 
 * CLASS-AB COUPLING
 XCAB gn x2 cap_cmim w=36u l=36u                       ; 2 pF against the gate of MNO
@@ -17,7 +24,7 @@ XMTn3 gn tie vrn vss sg13_lv_nmos w=4u l=2u         ; as the pair ties
 XMTp3 gn tie_b vrn vrn sg13_lv_pmos w=4u l=1u
 
 * COMPENSATION
-XCc1 o1 c1 cap_cmim w=47u l=47u                       ; 3.3 pF, unity gain at 3.4 to 4.8 MHz over the corners
+XCc1 o1 c1 cap_cmim w=47u l=47u                       ; 3.3 pF, unity gain at 3.2 to 4.7 MHz over the corners
 XRz1 c1 out vss rppd w=1u l=20u b=0                   ; 5 kOhm, its zero sets the unity-gain frequency at slow_cold
 Cp_cc1 c1 vss 100f
 XCc2 x2 c2 cap_cmim w=56u l=56u                       ; 4.7 pF, larger than Cc1 so the inner loop keeps the output pair damped
@@ -27,5 +34,6 @@ Cp_cc2 c2 vss 50f
 * WIRE LOADS
 Cw_out out vss 20f
 Cw_gn gn vss 5f
+Cw_soft soft vss 2f
 
 .ends zinda_output

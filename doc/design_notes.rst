@@ -263,10 +263,10 @@ Output dip at wake-up
 ---------------------
 
 When pd falls, ``vrn`` and MNO's gate come up with the reference within about 1 us, while x2 is
-still high from power-down and MPO is off. MNO then pulls out to vss for about 2.5 us before stage 2
-turns MPO on. The wake bench prints the dip below the power-down level (``dip_mv``): 374 mV at tt
-and 709 mV at slow_cold, where out floats at 0.71 V in power-down. Two repairs were tried and not
-kept:
+still high from power-down and MPO is off. With its footer switched by ``pd_b``, MNO pulled out to
+vss for about 2.5 us before stage 2 turned MPO on. The wake bench prints the fall below the
+power-down level (``dip_mv``) and the largest forward bias of the inn well from the fall of pd
+(``well_forward_mv``). Two repairs were tried and not kept:
 
 - Closing MNO's footer only once MPO conducts, with a latch. At slow_cold the follower overshot with
   MPO alone, MPO turned off before the latch had set, and out stayed 0.36 V high with no sink.
@@ -274,7 +274,81 @@ kept:
   so the dip at fast_hot grew to 333 mV, and the operating point found a second state with out
   0.09 V low.
 
-The dip is stated in the datasheet. The settling time after pd falls still meets the wake row.
+The footer's gate (``soft``) is now charged by a copy of the reference (Iref/12 into 1 pF), so it
+rises at 0.05 to 0.12 V/us over the corners and MNO stays weak until stage 2, which wakes with the
+same reference, has pulled x2 down. ``pd`` empties the capacitor. No latch decides when the sink
+comes, so an overshoot made by MPO alone waits at most for the ramp. At rest ``soft`` sits at vdd
+like ``pd_b`` before, and the openloop figures did not move. Two other repairs were simulated by hand
+on the wake deck and not kept:
+
+- Tying gn only in power-down and leaving it to its gate resistor after pd falls. MNS1 conducts only
+  once x2 is low, so gn was still 70 mV below ``vrn`` 60 us later, and the weak output stage rang
+  for 20 us at slow_cold (wake 17.7 us at tt).
+- Charging the footer's gate from vdd through a 0.15 x 20 um PMOS on ``pd``. Its current spreads
+  about five times over the corners, more than the time x2 takes to fall: 44 mV at fast_hot, and
+  out at slow_cold swung 98 mV above its final value before the sink came. A longer device settled
+  slow_cold only after 45 us.
+
+The part of the dip that remains comes from stage 1 and stage 2 and not from MNO. Before MPO
+conducts, x2 falls about 0.3 V from vdd and o1 falls back from its wake-up excursion near vdd, and
+both pull out down through Cc2 and Cc1. With the footer held off by an ideal source until after x2
+had fallen, out still fell 55 mV at slow_cold. x2 falls late because M5b sees ``ncm`` only through
+its 1 us filter.
+
+.. list-table:: Wake-up with the core extracted (``signoff sim signoff/zinda.toml wake --corner
+   tt,slow_cold,fast_hot --samples 0``)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - ``dip_mv`` before
+     - 376
+     - 363
+     - 464
+   * - ``dip_mv`` now
+     - 43.5
+     - 56.0
+     - 40.6
+   * - ``well_forward_mv`` before
+     - 778
+     - 754
+     - 734
+   * - ``well_forward_mv`` now
+     - 461
+     - 447
+     - 416
+   * - ``settle_us`` before
+     - 10.4
+     - 8.8
+     - 8.4
+   * - ``settle_us`` now
+     - 10.4
+     - 9.7
+     - 8.4
+
+The figures before the change come from the same run on the previous cells. That wake deck did not
+yet print the well's forward bias, so it was measured on the run's own deck by hand with the same
+window.
+
+The soft start costs the 1 us supply ramp at tt some time. MPO alone lifts out 50 mV past its final
+value before the footer opens, so the powerup bench settles only at ``ready``, 10.8 us after the ramp
+instead of 4.3 us, and the reference's copy in the bias cell moves by 0.7% meanwhile, which puts its
+settling at 4.8 us instead of 0.8 us. Both stay within their rows (``signoff sim signoff/zinda.toml
+powerup --corner tt,slow_cold,fast_hot --samples 0``).
+
+Over 20 mismatch samples at slow_cold (``--samples 20``) the wake takes 8.9 to 11.0 us and the dip
+is 53 to 95 mV. In three samples MPO leaks more than MNO's stack, out floats at 0.70 V in
+power-down and must fall to 0.45 V. It waits there until the footer opens near 8 us, then falls
+past its final value by about 90 mV, because gn is tied to ``vrn`` until ``ready`` and MNO gives no
+class-AB relief while stage 2 brings x2 down from vdd. The wake bench therefore takes the dip below
+the lower of the power-down level and the final value, so that a monotonic fall counts nothing.
+
+The inn well is forward-biased before pd falls too. In power-down MNO's stack leaks more than MPO
+(0.79 nA against 0.48 nA at tt), so out falls until M2's source-well junction carries the
+difference, and the pd bench prints 418 mV at tt (``vsw_m2_mv``). The own rows ``wake_dip`` and
+``wake_well_forward`` are not met and are listed in ``signoff/pending``.
 
 Slow supply ramps
 -----------------
@@ -322,11 +396,24 @@ The Python model
 ----------------
 
 The model (``zinda/model.py``) is fitted at each corner by the command bench ``model``
-(``zinda/model_bench.py``), from six ngspice runs of the blocks with zinda_ref and zinda_input
-extracted: the follower's operating point and noise, the open-loop response in the inverting
-connection, the input stage with its bias and stage 2 as load, the output stage with its bias,
-30 mismatch samples of the follower's offset, and the transistors' inverting record for the THD
-beside the model's. Building it met these failures.
+(``zinda/model_bench.py``), from seven ngspice runs of the blocks with zinda_ref and zinda_input
+extracted: the follower's operating point and noise, the open-loop responses in the inverting
+connection, the input stage with its bias and stage 2 as load, stage 2 with its bias, the output
+stage with its bias, 30 mismatch samples of the follower's offset, and the transistors' inverting
+record for the THD beside the model's. The model holds three nonlinear pieces inside the fitted
+linear loop.
+
+=============  ==================================================  ==========================
+Piece          Curve                                               Excess enters as
+=============  ==================================================  ==========================
+Pair           current into a held o1 against the input            a voltage added to the
+               difference, inn swung 10 mV at 100 kHz              input difference
+Stage 2        current into a held x2 against o1, DC, ncm held     a current into x2
+Output stage   current into a held out against x2 and out, DC      a current into out
+=============  ==================================================  ==========================
+
+Three AC runs give the responses of o1, x2 and out to the input difference, to a current into out
+and to a current into x2, and a harmonic balance solves the loop. Building it met these failures.
 
 - The first open-loop response was out over v(inp) - v(inn) in the follower. Its phase turned to
   +67 deg at 10 kHz, because the follower moves both inputs and the pair's common-mode gain
@@ -356,29 +443,48 @@ beside the model's. Building it met these failures.
 - The rational fit put a pole in the right half-plane at some orders. Each response now takes the
   least order, up to eight poles with one zero fewer, whose fit holds it within 0.5% rms, and an
   order whose fit is unstable is passed over.
+- The model's second harmonic was 3.9 times low at tt (26 uV against 102 uV, THD 0.014% against
+  0.052%), and 5.1 and 2.9 times low at slow_cold and fast_hot. Almost all of it comes from the
+  pair, because inn alone swings in the inverting connection and the pair has no tail. Its curve
+  came from a DC sweep of inp, where the pseudo-resistors hold the floating gates, so it was the
+  bulk-driven pair alone (-27 uS, second-order coefficient -1.9/V at tt), while the fitted loop
+  holds gm + gmb. The curve is now the mean of the rising and falling halves of a 10 mV sine on inn
+  at 100 kHz (-121 uS and -7.15/V at tt). The capacitive current into o1 has opposite signs on the
+  two halves and drops out of the mean. A triangle of 20 mV in 1 us gave -4.4/V and a second
+  harmonic of 62 uV, so the curve must be taken at the tone. Stage 2 (M5a on o1, through the
+  mirror) now has a curve of its own, which adds about 3.5% to the second harmonic.
+- The output stage is not the cause. A transient of the inverting connection at tt with the inner
+  nodes saved showed that gn follows 0.87 x2 + 0.013 out, and not x2 times CAB's share of 0.54 at
+  the tone, which holds MNO's gate-drain coupling to out at the fundamental only. An output surface
+  with gn tied that way moved the model's second harmonic by less than 0.1 uV, and leaving out the
+  output stage's excess altogether moves it by 0.2 uV at tt, because the inner Miller loop cancels
+  it (x2 carries 0.7 mV of second harmonic in the model and on the transistors).
 
-With these the model meets its agreement row at every corner (``signoff sim signoff/zinda.toml
-model --corner CORNER``, core extracted). Its offset sigma comes from the same 30 seeds as the
-offset bench and matches it.
+With these the model meets its agreement rows at every corner (``signoff sim signoff/zinda.toml
+model --corner tt,slow_cold,fast_hot --samples 0 -j 2``, core extracted). Its offset sigma comes
+from the same 30 seeds as the offset bench and matches it.
 
-==========  =========  ===========  ===========  =========  ===========  ===========
-Corner      noise err  model noise  transistors  THD model  THD          offset sigma
-                       at 1 MHz     at 1 MHz                transistors  (30 seeds)
-==========  =========  ===========  ===========  =========  ===========  ===========
-(unit)      %          nV/rtHz      nV/rtHz      %          %            mV
-tt          5.2        19.3         20.4         0.0097     0.040        3.49
-slow_cold   6.2        19.3         20.5         0.015      0.083        3.86
-fast_hot    4.4        19.5         20.4         0.011      0.023        2.98
-==========  =========  ===========  ===========  =========  ===========  ===========
+==========  =========  ===========  ===========  =========  ===========  =========  ============
+Corner      noise err  model noise  transistors  THD model  THD          THD ratio  offset sigma
+                       at 1 MHz     at 1 MHz                transistors             (30 seeds)
+==========  =========  ===========  ===========  =========  ===========  =========  ============
+(unit)      %          nV/rtHz      nV/rtHz      %          %                       mV
+tt          3.1        22.5         23.2         0.0495     0.0515       0.96       3.05
+slow_cold   4.8        20.4         21.4         0.0795     0.0893       0.89       3.37
+fast_hot    0.2        23.7         23.7         0.0259     0.0291       0.89       2.62
+==========  =========  ===========  ===========  =========  ===========  =========  ============
 
-At tt the model's third to sixth harmonics lie within 16% of the transistors', and its second
-harmonic is 4.6 times low. The static curves carry no charge, so a nonlinear capacitance (the output
-devices' junctions, for one) is a candidate; it was not traced. The model's open-loop figures
-agree with the data that they were fitted to within 0.1 dB, 1.4% and 0.7 deg.
+The model's second harmonic lies within 12% of the transistors' at every corner (98 against
+102 uV at tt, 158 against 178 uV at slow_cold, 50 against 55 uV at fast_hot). Its third to seventh
+harmonics are 0.3 to 1.3 times the transistors', and the largest of them on either side (13 uV at
+fast_hot) lies 83 dB below the fundamental, so they move the THD little. They were not traced
+further (``doc/model_thd_tt.png``). The model's open-loop figures agree with the data that they
+were fitted to within 0.1 dB, 0.2% and 0.7 deg.
 
 On the copy that carries the planted fault of M5b at 0.4 um, the same bench at tt fitted a DC gain
 of 55.8 dB (66.0 dB on the design), a systematic offset of 19.2 mV (0.28 mV) and a THD of 0.022%
-(0.0097%), and the noise error rose to 8.6%.
+(0.0097%), and the noise error rose to 8.6%. These figures come from the model with the pair's DC
+curve, and the fault was not run again since.
 
 Crossings
 ---------

@@ -57,17 +57,26 @@ def plot_noise(curves, corner, out):
 
 
 def plot_thd(curves, summary, corner, out):
-    amplitudes = np.abs(curves["model_harmonics"])[1:]
-    orders = np.arange(1, amplitudes.size + 1)
-    level = 20 * np.log10(np.maximum(amplitudes, 1e-12 * amplitudes[0]) / amplitudes[0])
-    floor = 20 * np.floor(level.min() / 20)
+    figures = summary["figures"]
+    records = [(f"model, THD {figures['thd_pct']:.3g}%", curves["model_harmonics"])]
+    if "transistor_harmonics" in curves:
+        records.append((f"transistors, THD {figures['transistor_thd_pct']:.3g}%", curves["transistor_harmonics"]))
+    levels = []
+    for _, harmonics in records:
+        amplitudes = np.abs(harmonics)[1:]
+        levels.append(20 * np.log10(np.maximum(amplitudes, 1e-12 * amplitudes[0]) / amplitudes[0]))
+    orders = np.arange(1, levels[0].size + 1)
+    floor = 20 * np.floor(min(level.min() for level in levels) / 20)
+    width = 0.8 / len(records)
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
-    axis.bar(orders, level - floor, bottom=floor)
+    for index, ((label, _), level) in enumerate(zip(records, levels)):
+        shift = (index - 0.5 * (len(records) - 1)) * width
+        axis.bar(orders + shift, level - floor, width, bottom=floor, label=label)
     axis.set_xticks(orders)
     axis.set_xlabel("harmonic")
     axis.set_ylabel("dBc")
-    thd = summary["figures"]["thd_pct"]
-    axis.set_title(f"Model at -1, 400 mVpp at 100 kHz, {corner}: THD {thd:.2g}%")
+    axis.legend()
+    axis.set_title(f"Harmonics at -1, 400 mVpp at 100 kHz, {corner}, core extracted")
     figure.tight_layout()
     figure.savefig(out / f"model_thd_{corner}.png")
     plt.close(figure)
