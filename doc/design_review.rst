@@ -409,3 +409,217 @@ The drawn core, the model and the planted faults
      - 0.032% (tt), 0.046% (slow_cold), 0.018% (fast_hot); the transistors give 0.067%, 0.113% and
        0.036% in the same run
      - ``signoff sim signoff/zinda.toml model --corner CORNER``
+
+Review of the stability change
+------------------------------
+
+The change grows CR2 to 0.9 pF with a third MIM unit of the Cin size, adds Cff of 2 pF from o1 to
+MNO's gate gn and lowers Rz1 to 5 kOhm. It was reviewed before the layout of zinda_input was redrawn,
+so every figure below is from the schematic of every block. The change ran with ``signoff sim
+signoff/zinda.toml BENCH --corner tt,slow_cold,fast_hot --schematic -j 2`` (``--samples 20`` for
+openloop, step and cmloop, ``--samples 30`` for offset, ``--samples 0`` otherwise), and the same
+commands ran on main before the change as the baseline. The crossings ran with ``signoff sim
+crossings/crossings.toml openloop step cmstep cmrr --schematic``. Three variants ran from scratch
+copies and not from the cells: Rz1 left at 6 kOhm, the planted Cc1 fault on the changed cell, and
+the change applied to main with the footer's soft start.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 32 10 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and figure
+   * - S1. The gain margin in mismatch still misses
+     - fast_hot, mismatch sample 14: 9.92 dB against at least 10 dB, with 10.45 dB at the nominal
+       point. The samples spread 0.53 dB below nominal at fast_hot, so the 10.8 dB that the plan
+       expects with the core extracted leaves about 0.3 dB.
+     - high, own row ``gain_margin_mismatch`` stays open
+     - None in the plan. At least 0.6 dB more at fast_hot is needed, from a part that does not
+       lower the unity-gain frequency at slow_cold (see S2).
+     - ``openloop step --samples 20``: worst samples 10.48, 10.26 and 9.92 dB at tt, slow_cold and
+       fast_hot (main 8.46, 7.86 and 8.36 dB). The same on main with the soft start: 9.94 dB.
+   * - S2. The unity-gain frequency at slow_cold loses its room
+     - The change lowers the worst sample at slow_cold from 3.22 to 3.17 MHz (nominal 3.39 to
+       3.34 MHz). With the core extracted main's worst sample is 3.02 MHz (datasheet), so the same
+       step lands near 2.97 MHz, under the locked row. The plan's own figures give 3.22 less
+       0.22, which is 3.00 MHz. This is an estimate until the extracted run is made.
+     - high, locked row ``ugbw_mismatch`` at no margin
+     - Rz1 sets the unity-gain frequency at slow_cold and the gain margin at fast_hot together.
+       With Rz1 at 6 kOhm the change gives 3.45 MHz at slow_cold but 9.47 dB at fast_hot (8.86 dB
+       worst sample). The spread of the unity-gain frequency from slow_cold to fast_hot grows from
+       1.42 to 1.47 times, so the change retunes rather than changes that ratio. The extracted
+       mismatch run at slow_cold must come before landing.
+     - ``openloop step --samples 20``, change and variant with ``XRz1`` at ``l=24u``.
+   * - S3. The new MIM units move the mismatch draws
+     - Each cap_cmim draws its own area factor in the kit's mismatch library, so the two new
+       instances shift the draws of the devices after them (offset of tt sample 1: 2.95 mV on main,
+       1.74 mV with the change). At slow_cold, sample 9 finds no operating point with ``ready``
+       high in 8 attempts in offset, in cmstep and in the model bench's ``offset_9`` run, so the
+       rows ``offset_sigma`` and ``model_noise`` are not measured at slow_cold and fail. Main
+       misses other samples the same way (cmloop slow_cold sample 3, step 7 of 20 at slow_cold).
+     - high for landing
+     - The operating-point search must reach slow_cold sample 9. offset and model must then run
+       again with the core extracted, whose draws differ once more.
+     - ``offset --samples 30``: sigma 2.47, 2.72 (29 samples) and 2.13 mV (main 2.51, 2.71 and
+       2.21 mV). ``model --corner slow_cold``: exits with ``offset_9``.
+   * - S4. No change at DC
+     - None. The nominal operating point, the quiescent power and the power-down current are those
+       of main.
+     - none
+     - None.
+     - ``power oppoint pd --samples 0``: 126.7 uW at tt on both, every operating-point figure equal,
+       0.2035 uA in power-down at fast_hot on both.
+   * - S5. The step up settles later
+     - cmstep at tt takes 5.96 us (3.07 us on main), and at slow_cold 15.80 us (12.37 us). Over 20
+       samples at slow_cold it is 14.3 to 17.6 us (main 11.5 to 13.3 us) against at most 20 us.
+       The output no longer runs to vdd (peak 0.700 V at tt, 0.799 V on main) but keeps a tail
+       below its final value (11 mV low 10 us after the step at slow_cold, against a band of
+       6.5 mV). The plan lists 5.9 us at tt without main's figure.
+     - medium, own row ``cm_step`` met with 2.4 us left
+     - The plan's table must give main's figures. The margin is rechecked with the core extracted.
+     - ``cmstep --samples 0`` and ``cmstep --corner slow_cold --samples 20``. Crossings: ss_wcs 4.16
+       to 9.45 us, ff_cold_high 1.79 to 4.31 us, ss_cold_low 9.01 to 11.65 us.
+   * - S6. The step down and the input wells
+     - None new. cmstep_down takes 21.3, 35.9 and 9.4 us (main 22.8, 36.8 and 10.1 us), and the
+       wells are forward-biased 748 to 780 mV on both.
+     - none new, both rows stay open
+     - None.
+     - ``cmstep cmstep_down --samples 0``.
+   * - S7. Cff deepens the wake-up dip at slow_cold
+     - On main without the soft start the dip is 360, 381 and 494 mV at tt, slow_cold and fast_hot
+       (376, 362 and 465 mV). On main with the footer's soft start and its open rows, the change
+       raises the dip at slow_cold from 57.1 to 73.1 mV against at most 50 mV, keeps tt at
+       43.5 mV and lowers fast_hot from 43.4 to 31.7 mV. The inn well's forward bias there is 461,
+       372 and 418 mV (461, 449 and 419 mV). Which path of Cff causes it was not isolated.
+     - medium, own row ``wake_dip`` further from its limit
+     - The change must be rebased on the soft start (zinda_output now has the port ``vbp``; the
+       patch applies 7 lines down) and the dip at slow_cold explained before landing.
+     - ``wake --samples 0`` on both bases.
+   * - S8. The planted Cc1 fault no longer applies
+     - ``tests/faults/cc1_on_x2.patch`` carries the old ``XRz1`` line as context, so the patch
+       fails on the changed cell and the fault check fails.
+     - medium, CI fails
+     - Make the patch again on the changed cell. With Cc1 on x2 the phase margin row still fails.
+     - ``patch --dry-run``: hunk failed. ``openloop --samples 0`` with the fault on the changed
+       cell: 7.4, 17.4 and -2.9 deg.
+   * - S9. The other small-signal rows
+     - None. Noise, CMRR, PSRR+, the pair-current loop and the inverting gain hold, mostly with
+       more room, and every crossing meets the gain margin and the overshoot.
+     - none
+     - None.
+     - See the table below. Crossings: gain margin 10.39 to 12.06 dB (main 8.18 to 9.70 dB),
+       overshoot 11.3 to 17.5% (20.4 to 30.1%), CMRR at 100 kHz 31.7 to 37.1 dB.
+   * - S10. The output pair as the model sees it
+     - The model bench fits the pair at fast_hot at 23.9 MHz with Q 1.47 (main 16.8 MHz, Q 1.06),
+       where the plan gives 18.6 MHz with Q 0.84 from its fit of the loop gain. The model's own
+       rows hold (noise 5.6% at tt and 1.1% at fast_hot, THD ratio 0.96 and 0.97).
+     - low
+     - The design note must name the fit that each pole comes from.
+     - ``model --corner tt,fast_hot`` on main's model with the changed cells.
+   * - S11. The load's corner moves below the loop's crossover
+     - With 0.9 pF the corner of R2 and CR2 falls from near 800 kHz to near 130 kHz, under the
+       pair-current loop's crossover of 340 to 450 kHz, where the architecture asks the loop to
+       cross well below it. The loop still holds and gains a little.
+     - low
+     - The design notes and the cell's comment give the new corner and why the loop holds.
+     - ``cmloop --samples 20``: phase margin at least 75.3 deg and gain margin at least 15.9 dB
+       (main 74.8 deg and 15.6 dB, slow_cold sample 3 of main without a value).
+
+Figures of the follower's loop, schematic, nominal point and worst of 20 mismatch samples:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 27 27
+
+   * - Figure
+     - Corner
+     - Main
+     - Change
+   * - UGBW (MHz), at least 3
+     - tt
+     - 3.94, worst 3.78
+     - 3.95, worst 3.81
+   * -
+     - slow_cold
+     - 3.39, worst 3.22
+     - 3.34, worst 3.17
+   * -
+     - fast_hot
+     - 4.80, worst 4.63
+     - 4.90, worst 4.77
+   * - Phase margin (deg), at least 45
+     - tt
+     - 63.2, worst 62.0
+     - 63.1, worst 61.3
+   * -
+     - slow_cold
+     - 68.6, worst 67.0
+     - 68.7, worst 66.9
+   * -
+     - fast_hot
+     - 55.8, worst 54.5
+     - 55.7, worst 53.9
+   * - Gain margin (dB), at least 10
+     - tt
+     - 9.16, worst 8.46
+     - 11.44, worst 10.48
+   * -
+     - slow_cold
+     - 8.99, worst 7.86
+     - 11.77, worst 10.26
+   * -
+     - fast_hot
+     - 8.69, worst 8.36
+     - 10.45, worst 9.92
+   * - Step overshoot (%), at most 25
+     - tt
+     - 25.3, largest 25.8
+     - 14.1, largest 14.7
+   * -
+     - slow_cold
+     - 18.8, largest 19.5 (13 samples ran)
+     - 10.8, largest 11.5 (16 samples ran)
+   * -
+     - fast_hot
+     - 34.8, largest 36.9
+     - 19.1, largest 20.5
+
+The other rows at tt, slow_cold and fast_hot, schematic, nominal point:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Main
+     - Change
+   * - Noise at 1 MHz (nV/rtHz)
+     - 22.6, 20.9, 23.1
+     - 22.6, 21.5, 23.5
+   * - CMRR at 100 kHz (dB)
+     - 32.2, 30.4, 32.1
+     - 35.0, 34.7, 33.8
+   * - PSRR+ at 10 kHz and 100 kHz (dB)
+     - 57.4 and 31.6, 59.7 and 29.9, 57.1 and 31.3
+     - 62.5 and 33.3, 71.5 and 32.8, 59.8 and 32.2
+   * - Pair-current loop, phase and gain margin
+     - 75.0 / 15.8, 76.4 / 15.9, 77.8 / 18.8
+     - 75.6 / 16.2, 77.0 / 16.2, 77.9 / 19.5
+   * - Gain error at 100 kHz (%)
+     - 0.17, 0.07, 0.41
+     - 0.18, 0.10, 0.42
+   * - Step up, cmstep (us)
+     - 3.07, 12.37, 1.62
+     - 5.96, 15.80, 1.14
+   * - Step down, cmstep_down (us)
+     - 22.8, 36.8, 10.1
+     - 21.3, 35.9, 9.4
+   * - Wake (us) and dip (mV), main without the soft start
+     - 10.0 / 376, 8.2 / 362, 8.2 / 465
+     - 6.4 / 360, 10.3 / 381, 8.2 / 494
+   * - Power-up after a 1 us ramp (us)
+     - 10.7, 7.6, 9.4
+     - 5.4, 9.5, 9.4
