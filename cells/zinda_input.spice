@@ -84,7 +84,8 @@ XR2 o2 ncm vss rhigh w=0.5u l=474u b=0
 * CR sits across R2 alone. M4 becomes a diode above the load's corner and M3 mirrors the inn current
 * into o1. A shunt across R1 too would feed ncm into o1 with the wrong sign above gm3/CR.
 * CR2 is large against the 0.75 pF of gate on ncm, so that M3 mirrors the inn current at MHz as M1 sends
-* the inp current, and a common-mode step does not reach o1.
+* the inp current, and a common-mode step does not reach o1. Its corner with R2, near 130 kHz, lies
+* below the pair-current loop's crossover, which the loop's margins tolerate.
 XCR2a o2 ncm cap_cmim w=13.74u l=4.92u                ; three units on the Vmim pitch, 0.9 pF in all
 XCR2b o2 ncm cap_cmim w=8.7u l=3.66u
 XCR2c o2 ncm cap_cmim w=17.52u l=28.86u               ; a Cin unit
