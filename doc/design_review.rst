@@ -623,3 +623,24 @@ The other rows at tt, slow_cold and fast_hot, schematic, nominal point:
    * - Power-up after a 1 us ramp (us)
      - 10.7, 7.6, 9.4
      - 5.4, 9.5, 9.4
+
+The change was then drawn (the third CR2 unit in zinda_input), rebased on the footer's soft start
+and run with the core extracted. The findings stand as follows.
+
+- S1 and S2 are met with the core extracted, with little room. ``signoff sim signoff/zinda.toml
+  openloop --corner tt,slow_cold,fast_hot --samples 20`` gave a worst gain margin of 10.27 dB
+  (fast_hot, sample 17) and a worst unity-gain frequency of 3.10 MHz (slow_cold, sample 5), where
+  the schematic gave 9.92 dB and 3.17 MHz. Both rows are judged with the core extracted. A larger
+  Cff (3 pF) gave 0.3 dB more gain margin at fast_hot and 0.05 MHz less at slow_cold in hand runs,
+  so it was not taken.
+- S3 did not recur with the core extracted. ``offset --samples 30`` ran every sample at every
+  corner (sigma 2.65 mV at slow_cold), and the model bench ran its 30 offset samples.
+- S5 holds with the core extracted: the step up takes 15.7 us at slow_cold against 20 us.
+- S7 stands. With the core extracted and the soft start the dip is 43.4, 61.7 and 30.2 mV at tt,
+  slow_cold and fast_hot (43.5, 56.0 and 40.6 mV without Cff), and ``wake_dip`` stays open.
+- S8 is fixed: the Cc1 fault's patch follows the changed cell, and with it the phase margin is -4.3
+  to 16.2 deg. A second planted fault returns Cff to out, beside Cc1, and the unity-gain frequency
+  row catches it.
+- S10 and S11 are answered in the design notes and in the input cell's comment. The poles of the
+  note come from a fit of the follower's loop gain, those of the model bench from a fit of the open
+  loop in the inverting connection.
