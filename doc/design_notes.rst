@@ -222,10 +222,21 @@ Output pole pair (MHz, Q)   17.8, 0.97   18.0, 0.90   18.6, 0.84
 Before the change the worst samples were 3.02 MHz and 9.01 dB, both at slow_cold, and the figures at
 the corners are those of the first table, with overshoots of 21.6, 28.7 and 40.5%.
 
-The larger CR2 grew zinda_input by one unit's height along its lower edge (signoff's area figure
-from 23,513 to 31,444 um²). Cff also couples o1's large-signal excursions onto gn, and the
-common-mode step up at slow_cold took 15.7 us instead of 12.0 us in a hand run of the cmstep deck
-with the edited netlist.
+The costs, with the core extracted (``signoff sim signoff/zinda.toml wake cmstep cmstep_down
+powerup --corner tt,slow_cold,fast_hot --samples 0`` on the change with the footer's soft start):
+
+- zinda_input grew by one unit's height along its lower edge (signoff's area figure went from
+  23,513 to 31,444 um²).
+- Cff couples o1's large-signal excursions onto gn. The common-mode step up at slow_cold takes
+  15.7 us instead of 12.0 us, and the wake-up dip at slow_cold is 61.7 mV instead of 56.0 mV, while
+  at fast_hot it fell from 40.6 to 30.2 mV.
+- With 0.9 pF the corner of R2 and CR2 lies near 130 kHz, below the pair-current loop's crossover
+  of 320 to 430 kHz. The loop's margins rose a little (73.4 deg and 14.9 dB worst of 20 samples,
+  ``cmloop --samples 20``).
+
+The review of the plan (design review, review of the stability change) ran the change on the
+schematic, where the worst gain margin sample was 9.92 dB at fast_hot, 0.35 dB below the extracted
+figure.
 
 MNO's gate resistor and the ibias sink
 --------------------------------------
