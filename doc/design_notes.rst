@@ -358,8 +358,13 @@ the lower of the power-down level and the final value, so that a monotonic fall 
 
 The inn well is forward-biased before pd falls too. In power-down MNO's stack leaks more than MPO
 (0.79 nA against 0.48 nA at tt), so out falls until M2's source-well junction carries the
-difference, and the pd bench prints 418 mV at tt (``vsw_m2_mv``). The own rows ``wake_dip`` and
-``wake_well_forward`` are not met and are listed in ``signoff/pending``.
+difference, and the pd bench prints 418 mV at tt (``vsw_m2_mv``). The specification floats the
+output in power-down, so no pull-up holds it. The stability change (the load mirror's path and the
+feedforward to MNO) later moved the dip to 43.4, 61.7 and 30.2 mV and the well's forward bias to
+461, 458 and 405 mV at tt, slow_cold and fast_hot, and the powerup bench's reference settling after
+a 1 us ramp at slow_cold to 14.0 us (``signoff sim signoff/zinda.toml wake powerup --corner
+tt,slow_cold,fast_hot --samples 0``). The own rows ``wake_dip`` and ``wake_well_forward`` are not
+met and are listed in ``signoff/pending``.
 
 Slow supply ramps
 -----------------
