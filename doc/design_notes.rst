@@ -204,7 +204,8 @@ The change as built:
 Nothing moves at DC, so the offset, the DC gain and the quiescent power stay as they were. The same
 capacitor returned to x2 instead of gn gave nearly the same loop (10.9 dB and 24% at fast_hot), since
 x2 drives gn through CAB. Figures with the core extracted, from ``signoff sim signoff/zinda.toml
-openloop step --corner tt,slow_cold,fast_hot --samples 20`` on the change:
+openloop step --corner tt,slow_cold,fast_hot --samples 20`` on the change, with the footer's soft start
+merged:
 
 ==========================  ===========  ===========  ===========  ========
 Figure                      slow_cold    tt           fast_hot     Limit
@@ -214,7 +215,7 @@ UGBW, worst sample (MHz)    3.10         3.69         4.60         3
 Phase margin (deg)          67.4         61.8         54.2         45
 PM, worst sample (deg)      66.4         60.9         53.3         45
 Gain margin (dB)            12.25        11.91        10.81        10 (own)
-GM, worst sample (dB)       10.97        10.97        10.23        10 (own)
+GM, worst sample (dB)       11.03        11.02        10.27        10 (own)
 Overshoot (%)               11.9         15.4         21.8         25 (own)
 Output pole pair (MHz, Q)   17.8, 0.97   18.0, 0.90   18.6, 0.84
 ==========================  ===========  ===========  ===========  ========
