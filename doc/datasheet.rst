@@ -58,42 +58,45 @@ loop with Rk of 50 kOhm.
 ================================================================  ==================  ===========================  ===================  ============================  ================
 Figure                                                            Limit               Worst                        At                   Source                        Bench
 ================================================================  ==================  ===========================  ===================  ============================  ================
-Gain error, inverting at -1, 400 mVpp at 100 kHz                  at most 1%          0.36%                        fast_hot             extracted core                inverting
+Gain error, inverting at -1, 400 mVpp at 100 kHz                  at most 1%          0.37%                        fast_hot             extracted core                inverting
 DC open-loop gain                                                 at least 60 dB      66.9 dB                      fast_hot             extracted core                openloop
-Unity-gain bandwidth into 33 pF                                   at least 3 MHz      3.24 MHz                     slow_cold            extracted core                openloop
-Unity-gain bandwidth, 20 mismatch samples                         at least 3 MHz      3.02 MHz                     slow_cold            extracted core                openloop
-Phase margin                                                      at least 45 deg     53.1 deg                     fast_hot             extracted core                openloop
-Phase margin, 20 mismatch samples                                 at least 45 deg     52.2 deg                     fast_hot             extracted core                openloop
-Input noise at 1 MHz                                              at most 70 nV/rtHz  23.7 nV/rtHz                 fast_hot             extracted core                noise
-Input noise at 1 MHz, the design's aim (own row)                  at most 30 nV/rtHz  23.7 nV/rtHz                 fast_hot             extracted core                noise
-Offset sigma, 30 mismatch samples                                 at most 4 mV        3.37 mV                      slow_cold            extracted core                offset
-Wake-up to 1% as a follower                                       at most 20 us       10.4 us                      tt                   extracted core                wake
-Power-up to 1%, 1 us and 100 us ramps                             at most 20 us       9.46 us                      fast_hot             extracted core                powerup
-Reference start-up to 1%                                          at most 20 us       9.44 us                      fast_hot             extracted core                powerup
+Unity-gain bandwidth into 33 pF                                   at least 3 MHz      3.22 MHz                     slow_cold            extracted core                openloop
+Unity-gain bandwidth, 20 mismatch samples                         at least 3 MHz      3.10 MHz                     slow_cold            extracted core                openloop
+Phase margin                                                      at least 45 deg     54.2 deg                     fast_hot             extracted core                openloop
+Phase margin, 20 mismatch samples                                 at least 45 deg     53.3 deg                     fast_hot             extracted core                openloop
+Input noise at 1 MHz                                              at most 70 nV/rtHz  24.0 nV/rtHz                 fast_hot             extracted core                noise
+Input noise at 1 MHz, the design's aim (own row)                  at most 30 nV/rtHz  24.0 nV/rtHz                 fast_hot             extracted core                noise
+Offset sigma, 30 mismatch samples                                 at most 4 mV        2.65 mV                      slow_cold            extracted core                offset
+Wake-up to 1% as a follower                                       at most 20 us       10.5 us                      slow_cold            extracted core                wake
+Power-up to 1%, 1 us and 100 us ramps                             at most 20 us       11.0 us                      slow_cold            extracted core                powerup
+Reference start-up to 1%                                          at most 20 us       14.0 us                      slow_cold            extracted core                powerup
 Power-down current at 0.95 V, ff, 85 C                            at most 0.5 uA      0.20 uA                      fast_hot             extracted core                pd
 Quiescent power at 0.8 V, tt, 27 C                                at most 130 uW      125.8 uW                     tt                   extracted core                power
-DC PSRR+ (stretch)                                                at least 30 dB      67.5 dB                      fast_hot             extracted core                psrr
-Model's input noise at 1 MHz against .noise                       at most 15%         4.8%                         slow_cold            model against extracted core  model
-THD on the model, inverting at -1, 400 mVpp at 100 kHz (stretch)  at most 0.3%        0.018%                       slow_cold            model                         model
-Common-mode step of 0.2 V up to 1% (own row)                      at most 20 us       12.0 us                      slow_cold            extracted core                cmstep
+DC PSRR+ (stretch)                                                at least 30 dB      67.6 dB                      fast_hot             extracted core                psrr
+Model's input noise at 1 MHz against .noise                       at most 15%         9.3%                         slow_cold            model against extracted core  model
+THD on the model, inverting at -1, 400 mVpp at 100 kHz (stretch)  at most 0.3%        0.078%                       slow_cold            model                         model
+Model THD over the transistors' THD (own row)                     0.67 to 1.5         0.88                         slow_cold            model against extracted core  model
+Common-mode step of 0.2 V up to 1% (own row)                      at most 20 us       15.7 us                      slow_cold            extracted core                cmstep
 CMRR at DC (own row)                                              at least 60 dB      67.7 dB                      fast_hot             extracted core                cmrr
-CMRR at 10 kHz (own row)                                          at least 55 dB      63.2 dB                      slow_cold            extracted core                cmrr
-CMRR at 100 kHz (own row)                                         at least 26 dB      29.9 dB                      slow_cold            extracted core                cmrr
-PSRR+ at 10 kHz (own row)                                         at least 55 dB      59.8 dB                      slow_cold            extracted core                psrr
-PSRR+ at 100 kHz (own row)                                        at least 26 dB      29.1 dB                      slow_cold            extracted core                psrr
-Pair-current loop, phase margin (own row)                         at least 60 deg     73.1 deg                     tt                   extracted core                cmloop
-Pair-current loop, phase margin, 20 samples (own row)             at least 60 deg     72.8 deg                     tt                   extracted core                cmloop
-Pair-current loop, gain margin (own row)                          at least 10 dB      14.8 dB                      tt                   extracted core                cmloop
-Pair-current loop, gain margin, 20 samples (own row)              at least 10 dB      14.6 dB                      slow_cold            extracted core                cmloop
-Common-mode step of 0.2 V back down (own row, not met)            at most 20 us       36.9 us                      slow_cold            extracted core                cmstep_down
-Input well forward bias during the steps (own row, not met)       at most 400 mV      780 mV                       tt                   extracted core                cmstep
+CMRR at 10 kHz (own row)                                          at least 55 dB      63.8 dB                      slow_cold            extracted core                cmrr
+CMRR at 100 kHz (own row)                                         at least 26 dB      33.2 dB                      fast_hot             extracted core                cmrr
+PSRR+ at 10 kHz (own row)                                         at least 55 dB      64.4 dB                      fast_hot             extracted core                psrr
+PSRR+ at 100 kHz (own row)                                        at least 26 dB      31.5 dB                      fast_hot             extracted core                psrr
+Pair-current loop, phase margin (own row)                         at least 60 deg     73.7 deg                     tt                   extracted core                cmloop
+Pair-current loop, phase margin, 20 samples (own row)             at least 60 deg     73.4 deg                     tt                   extracted core                cmloop
+Pair-current loop, gain margin (own row)                          at least 10 dB      15.2 dB                      slow_cold            extracted core                cmloop
+Pair-current loop, gain margin, 20 samples (own row)              at least 10 dB      14.9 dB                      slow_cold            extracted core                cmloop
+Common-mode step of 0.2 V back down (own row, not met)            at most 20 us       36.1 us                      slow_cold            extracted core                cmstep_down
+Input well forward bias during the steps (own row, not met)       at most 400 mV      779 mV                       tt                   extracted core                cmstep
+Output's fall after pd falls (own row, not met)                   at most 50 mV       61.7 mV                      slow_cold            extracted core                wake
+Inn well forward bias during the wake-up (own row, not met)       at most 400 mV      461 mV                       tt                   extracted core                wake
 Power-up to 1%, 300 us and 1 ms ramps (own row)                   at most 20 us       0 us (inside 1% at the end)  every corner         extracted core                powerup
 Supply level that releases the gates (own row)                    0.6 to 0.72 V       0.638 V                      fast_hot             extracted core                level
 Supply level, 20 mismatch samples at tt (own row)                 0.6 to 0.72 V       0.612 V                      tt                   extracted core                level
-Gain margin (own row, not met)                                    at least 10 dB      9.46 dB                      fast_hot             extracted core                openloop
-Gain margin, 20 mismatch samples (own row, not met)               at least 10 dB      9.01 dB                      slow_cold            extracted core                openloop
-Overshoot of a 10 mV follower step (own row, not met)             at most 25%         40.5%                        fast_hot             extracted core                step
-THD on the transistors, as the model's row                        none                0.089%                       slow_cold            extracted core                model
+Gain margin (own row)                                             at least 10 dB      10.81 dB                     fast_hot             extracted core                openloop
+Gain margin, 20 mismatch samples (own row)                        at least 10 dB      10.27 dB                     fast_hot             extracted core                openloop
+Overshoot of a 10 mV follower step (own row)                      at most 25%         21.8%                        fast_hot             extracted core                step
+THD on the transistors, as the model's row                        none                0.088%                       slow_cold            extracted core                model
 Systematic offset                                                 none                0.44 mV                      fast_hot             extracted core                model
 Output swing into 33 pF, gain within 1%                           none                VDD-0.088 V to 0.076 V       fast_hot             extracted core                swing
 Output swing into 10 kOhm to VDD/2                                none                VDD-0.095 V to 0.105 V       fast_hot             extracted core                swing
@@ -119,49 +122,51 @@ high-impedance sources the input range is bounded by that current before the gai
 Figures by corner
 -----------------
 
-From the extracted core in one ``signoff run signoff/zinda.toml`` on the design with the supply
-level comparator, or from the model where the row says so. The comparator's new devices shift
-signoff's mismatch draws of every later device, so the mismatch rows moved by their sampling spread
-(offset sigma 2.83 to 3.37 mV at slow_cold) with no change in the signal path.
+From the extracted core in ``signoff sim signoff/zinda.toml`` runs of every bench at the three
+corners on the design with the stability change (the same decks, netlists and seeds as ``signoff run
+signoff/zinda.toml``), or from the model where the row says so. The new devices of the stability
+change and of the soft start shift signoff's mismatch draws of every later device, so the offset
+sigma moved by its sampling spread (3.37 to 2.65 mV at slow_cold) with no change at DC.
 
 =========================================  =====  =========  ========  =======
 Figure                                     tt     slow_cold  fast_hot  Unit
 =========================================  =====  =========  ========  =======
-Gain error at -1, 100 kHz                  0.13   0.12       0.36      %
+Gain error at -1, 100 kHz                  0.14   0.10       0.37      %
 DC open-loop gain                          67.0   67.2       66.9      dB
-Unity-gain bandwidth                       3.75   3.24       4.55      MHz
-Phase margin                               61.0   66.7       53.1      deg
-Gain margin                                10.07  9.88       9.46      dB
-Input noise at 10 kHz                      297    264        320       nV/rtHz
-Input noise at 100 kHz                     60.5   47.0       80.6      nV/rtHz
-Input noise at 1 MHz                       23.2   21.4       23.7      nV/rtHz
-Offset sigma, 30 samples                   3.05   3.37       2.62      mV
-Wake-up to 1%                              10.4   8.80       8.36      us
-Power-up to 1%, worst of 1 us and 100 us   4.30   7.68       9.46      us
+Unity-gain bandwidth                       3.81   3.22       4.71      MHz
+Phase margin                               61.8   67.4       54.2      deg
+Gain margin                                11.91  12.25      10.81     dB
+Input noise at 10 kHz                      297    263        320       nV/rtHz
+Input noise at 100 kHz                     59.2   45.0       79.9      nV/rtHz
+Input noise at 1 MHz                       23.3   22.1       24.0      nV/rtHz
+Offset sigma, 30 samples                   2.38   2.65       2.05      mV
+Wake-up to 1%                              5.46   10.5       8.37      us
+Output's fall after pd falls               43.4   61.7       30.2      mV
+Power-up to 1%, worst of 1 us and 100 us   5.72   11.0       9.46      us
 Supply level that releases the gates       0.649  0.662      0.638     V
-DC PSRR+                                   68.4   74.2       67.5      dB
-PSRR+ at 10 kHz                            59.8   59.8       60.8      dB
-PSRR+ at 100 kHz                           30.7   29.1       30.4      dB
-CMRR at DC                                 72.4   80.2       67.7      dB
-CMRR at 10 kHz                             65.9   63.2       66.4      dB
-CMRR at 100 kHz                            31.7   29.9       31.5      dB
-Pair-current loop crossover                434    385        329       kHz
-Pair-current loop phase margin             73.1   73.9       76.9      deg
-Pair-current loop gain margin              14.8   14.8       18.1      dB
+DC PSRR+                                   68.4   73.3       67.6      dB
+PSRR+ at 10 kHz                            70.2   67.8       64.4      dB
+PSRR+ at 100 kHz                           32.6   32.3       31.5      dB
+CMRR at DC                                 72.5   80.0       67.7      dB
+CMRR at 10 kHz                             66.4   63.8       67.2      dB
+CMRR at 100 kHz                            34.6   34.5       33.2      dB
+Pair-current loop crossover                428    381        324       kHz
+Pair-current loop phase margin             73.7   74.5       77.0      deg
+Pair-current loop gain margin              15.4   15.2       18.8      dB
 ``vcmc`` at rest from the bias line        -13    -96        42        mV
-Common-mode step of 0.2 V up to 1%         3.14   12.0       1.67      us
-Common-mode step of 0.2 V back down to 1%  23.0   36.9       10.3      us
-Overshoot of a 10 mV follower step         28.7   21.6       40.5      %
-Model's noise error at 1 MHz               3.1    4.8        0.2       %
-THD at -1, 400 mVpp, 100 kHz, model        0.014  0.018      0.012     %
-THD at -1, 400 mVpp, 100 kHz, transistors  0.052  0.089      0.029     %
+Common-mode step of 0.2 V up to 1%         5.91   15.7       1.31      us
+Common-mode step of 0.2 V back down to 1%  21.3   36.1       9.42      us
+Overshoot of a 10 mV follower step         15.4   11.9       21.8      %
+Model's noise error at 1 MHz               6.3    9.3        1.9       %
+THD at -1, 400 mVpp, 100 kHz, model        0.048  0.078      0.023     %
+THD at -1, 400 mVpp, 100 kHz, transistors  0.051  0.088      0.025     %
 =========================================  =====  =========  ========  =======
 
 Known limitations
 -----------------
 
-- A common-mode step of 0.2 V up is held by the pair-current loop and settles within 12.0 us
-  (slow_cold). The step back down settles in 10.3 us at fast_hot but in 23.0 us at tt and 36.9 us
+- A common-mode step of 0.2 V up is held by the pair-current loop and settles within 15.7 us
+  (slow_cold). The step back down settles in 9.4 us at fast_hot but in 21.3 us at tt and 36.1 us
   at slow_cold: the pair's current surges before the loop acts, the output falls to vss within
   0.1 us, and the output's excursion leaves the gates apart. During that step the inn well is
   forward-biased 0.75 to 0.78 V. The own rows ``cm_step_down`` and ``well_forward`` are not met.
@@ -169,17 +174,17 @@ Known limitations
   (1.8 uA at tt), because it must also see a supply that falls below the level after ``ready``.
 - The gates' release kicks the output by about 5 mV, so the wake-up time at tt ends just after
   ``ready`` rather than when the follower first enters the 1% band.
-- The input noise is 23.2 nV/rtHz at 1 MHz at tt and about 60 nV/rtHz at 100 kHz, but it rises
+- The input noise is 23.3 nV/rtHz at 1 MHz at tt and about 59 nV/rtHz at 100 kHz, but it rises
   below the loop's Rk corner near 14 kHz, to about 300 nV/rtHz at 10 kHz, where Rk's thermal noise
   reaches the gates through Ccm (``doc/noise.png``).
-- After pd falls, the output first falls below its power-down level by 43.5 mV (tt), 56.0 mV
-  (slow_cold) and 40.6 mV (fast_hot) before it rises to its final value, and the inn well of a
+- After pd falls, the output first falls below its power-down level by 43.4 mV (tt), 61.7 mV
+  (slow_cold) and 30.2 mV (fast_hot) before it rises to its final value, and the inn well of a
   follower is forward-biased by up to 461 mV (tt). The output stage's sink now opens on a ramp after
-  its source, and what remains is stage 2's wake-up coupled through the Miller capacitors. The own
-  rows ``wake_dip`` and ``wake_well_forward`` are not met. Before pd falls the well already sits
-  418 mV forward at tt on the output's power-down leakage.
-- The gain margin (9.46 dB at fast_hot, 9.01 dB worst sample) and the overshoot of a 10 mV step
-  (40.5% at fast_hot) miss the own rows after three recorded attempts (design notes, gain margin).
+  its source, and what remains is stage 2's wake-up coupled through the Miller capacitors and the
+  feedforward capacitor. The own rows ``wake_dip`` and ``wake_well_forward`` are not met. Before pd
+  falls the well already sits 418 mV forward at tt on the output's power-down leakage.
+- The gain margin (10.27 dB worst sample, fast_hot) and the unity-gain frequency (3.10 MHz worst
+  sample, slow_cold) leave little room in mismatch, because the two trade through Rz1.
 
 Curves
 ------
@@ -226,7 +231,7 @@ Drawn cells
 Cell         Size
 ===========  =====================
 zinda_ref    53.7 x 54.5 um
-zinda_input  130.1 x 211.7 um
+zinda_input  130.1 x 241.7 um
 ===========  =====================
 
 Both are clean in the kit's KLayout DRC and in Magic's, match their schematics in netgen LVS and
