@@ -402,6 +402,10 @@ The drawn core, the model and the planted faults
    * - Planted circuit fault: the loop's Miller capacitor returned to vss
      - the cmloop_pm row fails, 33 to 36 deg against at least 60
      - fault in ``signoff/zinda.toml``
+   * - Planted circuit fault: Cff returned to out, beside Cc1, instead of gn
+     - the ugbw row fails, 2.43 MHz at slow_cold and 2.88 MHz at tt against at least 3 MHz, in hand
+       runs of the openloop deck with the edited extracted netlist
+     - fault in ``signoff/zinda.toml``
    * - The model's noise against the transistors' .noise at 1 MHz
      - 1.8% (tt), 0.8% (slow_cold), 0.2% (fast_hot), against at most 15%
      - ``signoff sim signoff/zinda.toml model --corner CORNER``
