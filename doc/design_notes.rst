@@ -123,8 +123,8 @@ Gain margin of the follower's loop
 ----------------------------------
 
 The gain margin is an own row of at least 10 dB at every corner and mismatch sample, beside a row of
-at most 25% overshoot for a 10 mV follower step (bench ``step``). Both stay open after the three
-attempts below. Figures are from ``signoff sim signoff/zinda.toml openloop`` and ``step`` at the
+at most 25% overshoot for a 10 mV follower step (bench ``step``). Both stayed open after the three
+attempts below, and the change in the next section meets them. Figures are from ``signoff sim signoff/zinda.toml openloop`` and ``step`` at the
 corner named, on the schematic for the first two attempts and with the core extracted for the
 kept design.
 
@@ -156,6 +156,88 @@ fast_hot or from an output stage that can afford more current.
 The step overshoot does not follow the phase margin alone. A 10 mV step overshoots 29% at tt with
 58 deg, because the LHP zero of Rz1 and Cc1 shows in the closed-loop response. A larger Rz1 lowers
 the overshoot at tt and raises it at fast_hot.
+
+The load mirror's path and a feedforward to MNO
+-----------------------------------------------
+
+We fitted the follower's loop gain at each corner with the model's rational fit
+(``zinda.model.fit_transfer_order``, 1 mHz to 100 MHz) from ``signoff sim signoff/zinda.toml openloop
+step --corner tt,slow_cold,fast_hot --samples 0`` on 598539d, core extracted.
+
+=========  ========  =====  =====  ===============  =================  ===============================
+Corner     UGBW      PM     GM     Phase crossing   Output pole pair   Doublets below UGBW (pole/zero)
+=========  ========  =====  =====  ===============  =================  ===============================
+slow_cold  3.24 MHz  66.7   9.88   15.5 MHz         20.1 MHz, Q 1.17   0.36/0.40, 1.49/2.44 MHz
+tt         3.75 MHz  61.0   10.07  14.7 MHz         20.3 MHz, Q 1.05   0.71/0.94, 2.44/3.47 MHz
+fast_hot   4.55 MHz  53.1   9.46   13.7 MHz         20.7 MHz, Q 0.97   0.50/0.69, 3.31/4.92 MHz
+=========  ========  =====  =====  ===============  =================  ===============================
+
+Two things came out of the fit and of AC runs of the same decks with edited netlists.
+
+- The overshoot is not set by the loop's margins. The loop's own closed loop, L/(1+L), overshoots 7,
+  9 and 13% at slow_cold, tt and fast_hot, where the step bench gives 21.6, 28.7 and 40.5%. The
+  follower's response from inp over L/(1+L) is one below 300 kHz and rises to 1.3 dB at 1 MHz and
+  2.2 dB at 3 MHz (tt). A step on inp moves the input common mode. M1 sends its share of the
+  tail-less pair's common-mode current into o1 directly, while M2's share reaches o1 only through
+  M4, ``ncm`` and M3, and at MHz ``ncm`` follows o2 only through CR2 (150 fF) against about 0.75 pF
+  of gate (M3, M4, M3s). In a common-mode AC run at 1 MHz (tt) o2 moved 10.4 V/V and ``ncm`` 2.1 V/V,
+  and the CMRR falls from 66 dB at 10 kHz to 11 dB at 1 MHz.
+- The unity-gain frequency spreads 1.40 times from slow_cold to fast_hot, mostly with Cc1's MIM
+  corner, while the output pole pair stays near 20 MHz. A CL of 25 pF instead of 33 pF gave 0.9 dB
+  more gain margin at fast_hot, and 30% more output current 0.3 dB.
+
+A larger CR2 alone (150 fF, 450 fF and 1 pF added) lowered the overshoot at fast_hot to 31.1, 26.7
+and 24.6%, but raised the unity-gain frequency, and the gain margin at fast_hot fell to 8.45, 7.90 and
+7.62 dB. Sixteen settings of Cc1, Rz1, Rz2 and Cc2 on top of it traded phase margin against gain
+margin at fast_hot, and none held 3.2 MHz at slow_cold with 10 dB and 45 deg at fast_hot. A
+capacitor from o1 to gn then drives MNO from o1 above the inner loop's crossover, where x2 lags o1
+(nested Miller with a feedforward stage). On the larger CR2 it gave 1.9 dB more gain margin at
+fast_hot with 1 pF, and a real zero near 9 MHz in the fit.
+
+The change as built:
+
+- CR2 is 0.9 pF, a Cin-sized unit (17.52 x 28.86 um) beside the two small ones, drawn below them in
+  zinda_input.
+- Cff, 2 pF (36 x 36 um, like CAB), from o1 to gn in zinda_output, with its bottom plate on gn.
+- Rz1 is 5 kOhm (20 um of rppd), which sets the unity-gain frequency at slow_cold back to 3.22 MHz.
+
+Nothing moves at DC, so the offset, the DC gain and the quiescent power stay as they were. The same
+capacitor returned to x2 instead of gn gave nearly the same loop (10.9 dB and 24% at fast_hot), since
+x2 drives gn through CAB. Figures with the core extracted, from ``signoff sim signoff/zinda.toml
+openloop step --corner tt,slow_cold,fast_hot --samples 20`` on the change, with the footer's soft start
+merged:
+
+==========================  ===========  ===========  ===========  ========
+Figure                      slow_cold    tt           fast_hot     Limit
+==========================  ===========  ===========  ===========  ========
+UGBW (MHz)                  3.22         3.81         4.71         3
+UGBW, worst sample (MHz)    3.10         3.69         4.60         3
+Phase margin (deg)          67.4         61.8         54.2         45
+PM, worst sample (deg)      66.4         60.9         53.3         45
+Gain margin (dB)            12.25        11.91        10.81        10 (own)
+GM, worst sample (dB)       11.03        11.02        10.27        10 (own)
+Overshoot (%)               11.9         15.4         21.8         25 (own)
+Output pole pair (MHz, Q)   17.8, 0.97   18.0, 0.90   18.6, 0.84
+==========================  ===========  ===========  ===========  ========
+
+Before the change the worst samples were 3.02 MHz and 9.01 dB, both at slow_cold, and the figures at
+the corners are those of the first table, with overshoots of 21.6, 28.7 and 40.5%.
+
+The costs, with the core extracted (``signoff sim signoff/zinda.toml wake cmstep cmstep_down
+powerup --corner tt,slow_cold,fast_hot --samples 0`` on the change with the footer's soft start):
+
+- zinda_input grew by one unit's height along its lower edge (signoff's area figure went from
+  23,513 to 31,444 um²).
+- Cff couples o1's large-signal excursions onto gn. The common-mode step up at slow_cold takes
+  15.7 us instead of 12.0 us, and the wake-up dip at slow_cold is 61.7 mV instead of 56.0 mV, while
+  at fast_hot it fell from 40.6 to 30.2 mV.
+- With 0.9 pF the corner of R2 and CR2 lies near 130 kHz, below the pair-current loop's crossover
+  of 320 to 430 kHz. The loop's margins rose a little (73.4 deg and 14.9 dB worst of 20 samples,
+  ``cmloop --samples 20``).
+
+The review of the plan (design review, review of the stability change) ran the change on the
+schematic, where the worst gain margin sample was 9.92 dB at fast_hot, 0.35 dB below the extracted
+figure.
 
 MNO's gate resistor and the ibias sink
 --------------------------------------
@@ -277,8 +359,13 @@ the lower of the power-down level and the final value, so that a monotonic fall 
 
 The inn well is forward-biased before pd falls too. In power-down MNO's stack leaks more than MPO
 (0.79 nA against 0.48 nA at tt), so out falls until M2's source-well junction carries the
-difference, and the pd bench prints 418 mV at tt (``vsw_m2_mv``). The own rows ``wake_dip`` and
-``wake_well_forward`` are not met and are listed in ``signoff/pending``.
+difference, and the pd bench prints 418 mV at tt (``vsw_m2_mv``). The specification floats the
+output in power-down, so no pull-up holds it. The stability change (the load mirror's path and the
+feedforward to MNO) later moved the dip to 43.4, 61.7 and 30.2 mV and the well's forward bias to
+461, 458 and 405 mV at tt, slow_cold and fast_hot, and the powerup bench's reference settling after
+a 1 us ramp at slow_cold to 14.0 us (``signoff sim signoff/zinda.toml wake powerup --corner
+tt,slow_cold,fast_hot --samples 0``). The own rows ``wake_dip`` and ``wake_well_forward`` are not
+met and are listed in ``signoff/pending``.
 
 Slow supply ramps
 -----------------
@@ -480,15 +567,20 @@ crossing:
 - The common-mode step up settles within 20 us (8.77 us or less).
 - CMRR at least 60, 55 and 26 dB at DC, 10 kHz and 100 kHz (66.5, 63.8 and 28.7 dB or more).
 
-Three rows miss, the same three that stand open at the main corners:
+Three rows missed, the same three that stood open at the main corners:
 
-- Gain margin of the follower's loop, at least 10 dB. It is 9.9 dB at ff_hot_low, 9.2 dB at
+- Gain margin of the follower's loop, at least 10 dB. It was 9.9 dB at ff_hot_low, 9.2 dB at
   ff_cold_high, 9.4 dB at ff_wcs and 9.7 dB at ff_bcs.
-- Overshoot of the 10 mV follower step, at most 25%. It is 26.9% at ss_cold_low, 34.1% at
+- Overshoot of the 10 mV follower step, at most 25%. It was 26.9% at ss_cold_low, 34.1% at
   ff_hot_low, 35.8% at ss_bcs and 35.5% at ff_bcs.
 - Forward bias of an input well through the common-mode steps, at most 400 mV. It misses at every
   crossing, with 751 mV at ss_cold_low, 699 mV at ff_hot_low, 881 mV at ff_cold_high and 779 to
   780 mV at the passive crossings.
+
+With the stability change (the load mirror's path and the feedforward to MNO), ``signoff sim
+crossings/crossings.toml openloop step -j 2`` gave at every crossing a gain margin of 10.9 dB
+(ff_cold_high) or more, an overshoot of 19.5% (ss_bcs) or less, a phase margin of 55.8 deg or more
+and a unity-gain frequency of 3.17 MHz (ss_wcs) or more, so the first two rows are now met there.
 
 ``vcmc`` rests between 90 mV below the bias line (ss_cold_low) and 100 mV above it (ff_cold_high).
 No row judges it. Before the noise change the same benches gave the same misses, with 16.2 dB or
