@@ -51,9 +51,10 @@ Each figure is given at its worst corner. The sources are:
 The runs are ``signoff sim signoff/zinda.toml BENCH --corner CORNER`` for the rows of the
 specification and the own rows, and ``signoff sim datasheet/datasheet.toml BENCH --corner CORNER``
 (``make datasheet``) for the figures without a limit. Mismatch rows use signoff's fixed seeds. The
-figures without a limit (output swing, input range, input bias current, settling, slew and PSRR+ at
-1 MHz) were made before the noise change and have not been run again since, so they describe the
-loop with Rk of 50 kOhm.
+figures of slew and settling were run again on the design with the stability change. The other
+figures without a limit (output swing, input range, input bias current and PSRR+ at 1 MHz) were made
+before the noise change and have not been run again since, so they describe the loop with Rk of
+50 kOhm.
 
 ================================================================  ==================  ===========================  ===================  ============================  ================
 Figure                                                            Limit               Worst                        At                   Source                        Bench
@@ -104,9 +105,10 @@ Input range with loop gain of at least 60 dB                      none          
 Loop gain at VDD-0.05 V                                           none                31.8 dB                      fast_hot             extracted core                cmrange
 Input bias current, 100 kOhm sources                              none                4.4 nA out of inp            fast_hot             extracted core                input_bias
 Offset added by 100 kOhm sources                                  none                0.079 mV                     fast_hot             extracted core                input_bias
-Settling of a 10 mV follower step to 1%                           none                2.1 us                       slow_cold            extracted core                settle
-Slew rate, 200 mV follower step up                                none                0.21 V/us                    slow_cold            extracted core                slew
-Settling of a 200 mV follower step to 1%                          none                none within 18 us            slow_cold            extracted core                settle
+Settling of a 10 mV follower step to 1%                           none                3.24 us                      fast_hot             extracted core                settle
+Slew rate, 200 mV follower step up                                none                0.054 V/us                   slow_cold            extracted core                slew
+Slew rate, 200 mV follower step down (the input edge's)           none                15.2 V/us                    slow_cold            extracted core                slew
+Settling of a 200 mV follower step to 1%                          none                none within 18 us            slow_cold, tt        extracted core                settle
 PSRR+ at 1 MHz                                                    none                6.2 dB                       fast_hot             extracted core                psrr (datasheet)
 ================================================================  ==================  ===========================  ===================  ============================  ================
 
@@ -183,6 +185,9 @@ Known limitations
   its source, and what remains is stage 2's wake-up coupled through the Miller capacitors and the
   feedforward capacitor. The own rows ``wake_dip`` and ``wake_well_forward`` are not met. Before pd
   falls the well already sits 418 mV forward at tt on the output's power-down leakage.
+- A 200 mV follower step up slews at 0.054 V/us at slow_cold (0.156 V/us at tt) and ends 5.2 mV
+  short of its final value after 18 us at slow_cold. A 200 mV step down settles only at fast_hot
+  (10.9 us). The figures of every corner are in ``datasheet/results.md``.
 - The gain margin (10.27 dB worst sample, fast_hot) and the unity-gain frequency (3.10 MHz worst
   sample, slow_cold) leave little room in mismatch, because the two trade through Rz1.
 

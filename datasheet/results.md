@@ -5,7 +5,8 @@ a limit: output swing, input common-mode range, input bias current, slew and set
 against frequency. Every figure is from the transistors with `zinda_input` and `zinda_ref` extracted
 from their layout and the bias block, the pair-current loop, stage 2 and the output stage from
 their schematics (source "extracted core"). The tables are from `make datasheet` on the design with
-the pair-current loop. The benches are plain ngspice decks in `datasheet/` and run through
+the pair-current loop, except the slew and settling table, which is from the design with the
+stability change. The benches are plain ngspice decks in `datasheet/` and run through
 `datasheet/datasheet.toml`, a configuration of kind models with no rows, so nothing here gates CI.
 
 Each figure was taken with one bench at one corner per command:
@@ -138,29 +139,32 @@ settle point).
 
 | Figure | tt | slow_cold | fast_hot | Unit |
 |---|---|---|---|---|
-| settle_us, 10 mV up | 1.57 | 2.06 | 1.26 | us |
-| settle_us, 10 mV down | 1.48 | 1.89 | 1.33 | us |
-| overshoot_pct, 10 mV up | 23.8 | 17.5 | 39.2 | % |
-| overshoot_pct, 10 mV down | 27.6 | 20.4 | 47.6 | % |
-| slew_up_v_per_us, 200 mV | 0.656 | 0.212 | 1.46 | V/us |
-| slew_down_v_per_us, 200 mV | 15.6 | 13.1 | 14.7 | V/us |
-| settle_us, 200 mV up | 13.4 | fails | fails | us |
-| settle_us, 200 mV down | fails | fails | 3.48 | us |
+| settle_us, 10 mV up | 0.265 | 0.343 | 2.80 | us |
+| settle_us, 10 mV down | 0.293 | 0.335 | 3.24 | us |
+| overshoot_pct, 10 mV up | 15.5 | 12.0 | 21.8 | % |
+| overshoot_pct, 10 mV down | 14.6 | 12.1 | 25.3 | % |
+| slew_up_v_per_us, 200 mV | 0.156 | 0.054 | 0.634 | V/us |
+| slew_down_v_per_us, 200 mV | 16.1 | 15.2 | 15.9 | V/us |
+| settle_us, 200 mV up | 14.0 | fails | 1.48 | us |
+| settle_us, 200 mV down | fails | fails | 10.9 | us |
 
-Where a 200 mV step does not settle within the record, the post fails with these errors, the
-output's distance from its final value at 20 us against a band of 2 mV:
+These are from the design with the stability change (CR2 at 0.9 pF and the feedforward capacitor to
+MNO) and the output stage's soft start, with the commands above. Where a 200 mV step does
+not settle within the record, the post fails with these errors, the output's distance from its final
+value at 20 us against a band of 2 mV:
 
 | Step | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| 200 mV up | settles | -5.0 mV | +2.0 mV |
-| 200 mV down | +29.4 mV | +9.4 mV | settles |
+| 200 mV up | settles | -5.2 mV | settles |
+| 200 mV down | -4.0 mV | -8.9 mV | settles |
 
-The pair-current loop now holds the pair's current through the up step, which settles at tt and
-misses the 2 mV band by 5 mV at slow_cold and by 0.02 mV at fast_hot. The down step still drives
-the output to vss with the input edge, as the design notes describe for the common-mode step down,
-and the gates keep a differential charge afterwards. The input itself moves at 20 V/us, so the
-printed down slew is that of the edge. Note that the 200 mV down step ends at VDD-0.5 V, outside
-the specification's input range.
+Before the stability change the up step's output ran up to vdd through the common-mode path (a peak
+of 0.799 V at tt, against 0.700 V now, design review S5), which gave a faster slew figure of 0.656,
+0.212 and 1.46 V/us. The output now rises more slowly and without that excursion. The current that
+limits the rise was not measured. The down step still drives the output to vss with the input edge,
+as the design notes describe for the common-mode step down, and the gates keep a differential charge
+afterwards. The input itself moves at 20 V/us, so the printed down slew is that of the edge. Note
+that the 200 mV down step ends at VDD-0.5 V, outside the specification's input range.
 
 ## PSRR+
 
