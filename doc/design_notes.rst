@@ -409,6 +409,13 @@ out within 35 mV of vss for 1.6 to 3.5 us, and inn follows out far enough to for
 by about 0.78 V. The hold lasts about as long as the output dip after pd falls, which points to the
 same coupling, and it was not mended. The datasheet states both.
 
+With the stability change the 200 mV step up no longer carries the output to vdd (0.700 V peak at
+tt instead of 0.799 V, design review S5), and its slew from 20% to 80% fell from 0.656, 0.212 and
+1.46 V/us to 0.156, 0.054 and 0.634 V/us at tt, slow_cold and fast_hot (``signoff sim
+datasheet/datasheet.toml slew --at step=200m,-200m`` at each corner). The faster figures before came
+from the common-mode path that also made the small-step overshoot. The current that limits the rise
+now was not measured, and no row holds the slew.
+
 The Python model
 ----------------
 
