@@ -269,7 +269,9 @@ fallback to 2 ps so that a miss shows as ``ready`` low, and runs op again with o
 settings until ``ready`` is high, or fails after eight tries. The loop bench checks each AC run's
 own operating point the same way, through the drain current of a gate on ``ready``. signoff's run
 notes that the openloop and offset benches used the transient fallback, because it reads the missed
-tries in their logs; every figure comes from a point that Newton's method reached afterwards.
+tries in their logs; every figure comes from a point that Newton's method reached afterwards. The
+whole run on the design with the stability change notes the same for inverting, openloop, offset,
+wake, level and cmloop (``.ci/run`` on a clean clone of 6cb921f).
 
 Output dip at wake-up
 ---------------------
