@@ -366,8 +366,9 @@ output in power-down, so no pull-up holds it. The stability change (the load mir
 feedforward to MNO) later moved the dip to 43.4, 61.7 and 30.2 mV and the well's forward bias to
 461, 458 and 405 mV at tt, slow_cold and fast_hot, and the powerup bench's reference settling after
 a 1 us ramp at slow_cold to 14.0 us (``signoff sim signoff/zinda.toml wake powerup --corner
-tt,slow_cold,fast_hot --samples 0``). The own rows ``wake_dip`` and ``wake_well_forward`` are not
-met and are listed in ``signoff/pending``.
+tt,slow_cold,fast_hot --samples 0``). Cff returned to x2 instead of gn, which gives nearly the same
+loop, gave a dip of 44.1, 66.9 and 47.2 mV in hand runs of that wake deck, so Cff stays on gn. The
+own rows ``wake_dip`` and ``wake_well_forward`` are not met and are listed in ``signoff/pending``.
 
 Slow supply ramps
 -----------------
