@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 TOP = ROOT / "cells" / "zinda.spice"
 OPERATING_POINT = ROOT / "benches" / "operating_point.inc"
+RETRY = ROOT / "benches" / "retry_settings.inc"
 
 PAIR_TONE = (0.01, 5, 2, 500)  # V peak on inn, periods run, periods kept, and steps per period
 STAGE2_SWEEP = (0.03, 0.25e-3)  # V each side of o1's operating point, and step
@@ -164,7 +165,7 @@ def phasors(columns):
 
 def simulate(folder, header, netlist, vdd):
     """Every block simulation the model needs at one corner, as arrays and operating-point values."""
-    common = {"HEADER": header, "NETLIST": netlist, "OPERATING_POINT": OPERATING_POINT}
+    common = {"HEADER": header, "NETLIST": netlist, "OPERATING_POINT": OPERATING_POINT, "RETRY": RETRY}
     top = top_cell(folder)
 
     # FOLLOWER

@@ -40,18 +40,7 @@ set wr_vecnames
 let attempt = 0
 let found = 0
 while attempt < 8 & found = 0
-  if attempt = 1
-    option pivtol=1e-15 pivrel=1e-5
-  end
-  if attempt = 3
-    option pivtol=1e-13 pivrel=1e-3 gmin=1e-13
-  end
-  if attempt = 4
-    option gmin=1e-12 reltol=1e-4
-  end
-  if attempt = 6
-    option reltol=1e-3 abstol=1e-13
-  end
+.include @RETRY@
   ac dec 20 1e-3 1e9
   let attempt = attempt + 1
   if @n.xready_load.nsg13_lv_nmos[ids] > 1e-6
@@ -79,18 +68,7 @@ alter Iinject acmag=1
 let attempt = 0
 let found = 0
 while attempt < 8 & found = 0
-  if attempt = 1
-    option pivtol=1e-15 pivrel=1e-5
-  end
-  if attempt = 3
-    option pivtol=1e-13 pivrel=1e-3 gmin=1e-13
-  end
-  if attempt = 4
-    option gmin=1e-12 reltol=1e-4
-  end
-  if attempt = 6
-    option reltol=1e-3 abstol=1e-13
-  end
+.include @RETRY@
   ac dec 20 1e-3 1e9
   let attempt = attempt + 1
   if @n.xready_load.nsg13_lv_nmos[ids] > 1e-6
@@ -116,18 +94,7 @@ alter Ix2 acmag=1
 let attempt = 0
 let found = 0
 while attempt < 8 & found = 0
-  if attempt = 1
-    option pivtol=1e-15 pivrel=1e-5
-  end
-  if attempt = 3
-    option pivtol=1e-13 pivrel=1e-3 gmin=1e-13
-  end
-  if attempt = 4
-    option gmin=1e-12 reltol=1e-4
-  end
-  if attempt = 6
-    option reltol=1e-3 abstol=1e-13
-  end
+.include @RETRY@
   ac dec 20 1e-3 1e9
   let attempt = attempt + 1
   if @n.xready_load.nsg13_lv_nmos[ids] > 1e-6
