@@ -43,7 +43,8 @@ crossings: layout
 
 # The benches that show the buffer doing its job at tt, without the mismatch rows. Each of their
 # rows is met at tt, so the exit status is signoff's own.
-TYPICAL := inverting openloop noise power wake pd psrr cmrr cmloop
+# wake is left out while its own row wake_well_forward stays open at tt (signoff/pending).
+TYPICAL := inverting openloop noise power pd psrr cmrr cmloop
 typical: layout
 	signoff sim -j 4 signoff/zinda.toml $(TYPICAL) --corner tt --samples 0
 

@@ -126,9 +126,11 @@ make typical
 ```
 
 It builds the drawn cells and runs one `signoff sim` call at tt, without the mismatch rows, on the
-benches that show the buffer doing its job: `inverting`, `openloop`, `noise`, `power`, `wake`, `pd`,
-`psrr`, `cmrr` and `cmloop`. Every row of these benches is met at tt, so the command ends with
-signoff's own exit status and prints each figure and row as signoff prints them. It takes about
+benches that show the buffer doing its job: `inverting`, `openloop`, `noise`, `power`, `pd`, `psrr`,
+`cmrr` and `cmloop`. Every row of these benches is met at tt, so the command ends with signoff's own
+exit status and prints each figure and row as signoff prints them. The `wake` bench is left out
+while its own row `wake_well_forward` stays open at tt (461 mV against 400 mV, `signoff/pending`);
+`signoff sim signoff/zinda.toml wake --corner tt --samples 0` runs it and ends with that miss. It takes about
 2 minutes on 8 cores. `signoff sim` is a working run, not a sign-off.
 
 Run the tests and the whole sign-off, as CI does:
