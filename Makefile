@@ -37,7 +37,7 @@ rules: layout
 # The crossings of the specification's ranges and the slow supply ramps run outside CI.
 CROSSINGS_JOBS ?= 3
 crossings: layout
-	@for bench in bias level openloop step cmloop cmstep cmrr; do signoff sim -j $(CROSSINGS_JOBS) crossings/crossings.toml $$bench || exit 1; done
+	@for bench in bias level release openloop step cmloop cmstep cmrr; do signoff sim -j $(CROSSINGS_JOBS) crossings/crossings.toml $$bench || exit 1; done
 	signoff sim -j $(CROSSINGS_JOBS) crossings/crossings.toml powerup --at tramp=300e-6,1e-3
 	signoff sim -j $(CROSSINGS_JOBS) signoff/zinda.toml powerup --at tramp=300e-6,1e-3
 

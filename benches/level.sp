@@ -17,9 +17,12 @@ set num_threads=1
 dc vdd 0.45 0.9 5m
 
 * While the reference is still starting, lvl can sit high at a low supply, so the level is the last
-* rising crossing of half the supply.
+* rising crossing of half the supply. The trip is where lvl_b, which empties the timer, last falls
+* through half the supply.
 let half_margin = v(xbias.lvl) - v(vdd)/2
 meas dc level_v find v(vdd) when half_margin=0 rise=last
+let trip_margin = v(xbias.lvl_b) - v(vdd)/2
+meas dc trip_v find v(vdd) when trip_margin=0 fall=last
 let at_top = half_margin[length(half_margin)-1]
 if at_top < 0
   echo "ERROR: lvl is low at the top of the sweep"

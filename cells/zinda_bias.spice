@@ -21,14 +21,17 @@ XMVK vrn pd vss vss sg13_lv_nmos w=0.5u l=0.13u ; only holds vrn in power-down
 
 * SUPPLY LEVEL COMPARATOR
 * The gates are released only above the supply at which the follower regulates with them tied.
-* Vsg of XMRP falls with temperature while Iref times the rppd resistor rises, so the supply at
-* which the replica passes three quarters of Iref is 0.64 to 0.66 V over the corners. Below it
-* lvl_b empties the timer and opens its latch. The comparator stays on, because it can read high
-* while the reference is still starting, and its later low reading undoes that early count.
-XMRP stack stack vdd vdd sg13_lv_pmos w=16u l=2u ng=8 ; 32 um2 like XMBP, so the level's sigma is near 15 mV
-XRL stack stack_low vss rppd w=0.5u l=580u b=0 ; about 0.3 MOhm, Iref times it rises with temperature against Vsg
+* Every relative error of Iref moves the level by that share of the drop across XRL, and the drop
+* rises with temperature like Iref. The replica diode therefore carries most of the level at a W/L
+* of 1, where with XRL shorted it trips within 1 mV from -20 to 85 C, and the drop is about 0.1 V. The
+* supply at which the replica passes three quarters of Iref is 0.62 to 0.65 V at the three corners
+* and 0.69 V at ss, 0.75 V, 85 C. Below it lvl_b empties the timer and opens its latch. The
+* comparator stays on, because it can read high while the reference is still starting, and its
+* later low reading undoes that early count.
+XMRP stack stack vdd vdd sg13_lv_pmos w=8u l=8u ; W/L of 1 for a flat Vsg on the PTAT Iref, 64 um2 for matching
+XRL stack stack_low vss rppd w=0.5u l=240u b=0 ; about 0.13 MOhm, a small share of the level
 XMCS stack_low bias_diode stack_foot vss sg13_lv_nmos w=8u l=4u ng=4 ; Iref, a copy of XMBD
-XMCP lvl stack vdd vdd sg13_lv_pmos w=16u l=2u ng=8 ; the replica's current, matched to XMRP
+XMCP lvl stack vdd vdd sg13_lv_pmos w=8u l=8u ; the replica's current, matched to XMRP
 XMCK lvl bias_diode lvl_foot vss sg13_lv_nmos w=6u l=4u ng=3 ; three quarters of XMCS, interleaved with it
 XMCF1 stack_foot pd_b vss vss sg13_lv_nmos w=1u l=0.13u ; power-down footer
 XMCF2 lvl_foot pd_b vss vss sg13_lv_nmos w=1u l=0.13u ; a footer of its own, or XMCK conducts backwards into lvl in power-down
@@ -36,7 +39,7 @@ XMLK lvl pd vss vss sg13_lv_nmos w=0.5u l=0.13u ; holds lvl low in power-down
 XMLIP lvl_b lvl vdd vdd sg13_lv_pmos w=0.5u l=0.5u ; 0.5 um PMOS for low leakage
 XMLIN lvl_b lvl vss vss sg13_lv_nmos w=0.5u l=0.13u ; minimum NMOS
 XMLV charge lvl_b vss vss sg13_lv_nmos w=0.5u l=0.13u ; empties XCD below the level, far stronger than XMCH
-XMCH charge stack vdd vdd sg13_lv_pmos w=4u l=2u ng=2 ; 1:4 of the replica, Iref/4 into the timer as before
+XMCH charge stack vdd vdd sg13_lv_pmos w=2u l=8u ; 1:4 of the replica, Iref/4 into the timer as before
 
 * RAMP SENSE
 * While the supply still rises, the current through XCS, copied 4 times,

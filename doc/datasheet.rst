@@ -33,7 +33,10 @@ Corner      Process  VDD    Temperature  Passives
 tt          tt       0.80   27 C         typical
 slow_cold   ss       0.75   -20 C        wcs (high R, high C)
 fast_hot    ff       0.95   85 C         bcs (low R, low C)
+slow_hot    ss       0.75   85 C         wcs (high R, high C)
 ==========  =======  =====  ===========  ====================
+
+slow_hot carries only the rows of the gates' release, in ``signoff/zinda_spread.toml``.
 
 Unless a row says otherwise, the input common mode is VDD-0.3 V, the load is 33 pF and the
 sources and the feedback resistor are 1 kOhm. The swing at slow_cold has no figure: its run found
@@ -49,7 +52,8 @@ Each figure is given at its worst corner. The sources are:
 - model: the Python model, fitted at the same corner from simulations of those blocks.
 
 The runs are ``signoff sim signoff/zinda.toml BENCH --corner CORNER`` for the rows of the
-specification and the own rows, and ``signoff sim datasheet/datasheet.toml BENCH --corner CORNER``
+specification and the own rows, ``signoff sim signoff/zinda_spread.toml BENCH`` for those at
+slow_hot, and ``signoff sim datasheet/datasheet.toml BENCH --corner CORNER``
 (``make datasheet``) for the figures without a limit. Mismatch rows use signoff's fixed seeds. The
 figures of slew and settling were run again on the design with the stability change. The other
 figures without a limit (output swing, input range, input bias current and PSRR+ at 1 MHz) were made
@@ -92,8 +96,11 @@ Input well forward bias during the steps (own row, not met)       at most 400 mV
 Output's fall after pd falls (own row, not met)                   at most 50 mV       61.7 mV                      slow_cold            extracted core                wake
 Inn well forward bias during the wake-up (own row, not met)       at most 400 mV      461 mV                       tt                   extracted core                wake
 Power-up to 1%, 300 us and 1 ms ramps (own row)                   at most 20 us       0 us (inside 1% at the end)  every corner         extracted core                powerup
-Supply level that releases the gates (own row)                    0.6 to 0.72 V       0.638 V                      fast_hot             extracted core                level
+Supply level that releases the gates (own row)                    0.6 to 0.72 V       0.620 V                      fast_hot             extracted core                level
 Supply level, 20 mismatch samples at tt (own row)                 0.6 to 0.72 V       0.612 V                      tt                   extracted core                level
+Gates released at slow_hot, 40 samples (own rows)                 every sample        40 of 40                     slow_hot             extracted core                release
+Supply level at slow_hot, 40 samples (own row)                    at most 0.73 V      0.713 V                      slow_hot             extracted core                level
+The same level, mean plus three sigma (own row)                   at most 0.73 V      0.722 V                      slow_hot             extracted core                level
 Gain margin (own row)                                             at least 10 dB      10.81 dB                     fast_hot             extracted core                openloop
 Gain margin, 20 mismatch samples (own row)                        at least 10 dB      10.27 dB                     fast_hot             extracted core                openloop
 Overshoot of a 10 mV follower step (own row)                      at most 25%         21.8%                        fast_hot             extracted core                step
@@ -145,7 +152,7 @@ Offset sigma, 30 samples                   2.38   2.65       2.05      mV
 Wake-up to 1%                              5.46   10.5       8.37      us
 Output's fall after pd falls               43.4   61.7       30.2      mV
 Power-up to 1%, worst of 1 us and 100 us   5.72   11.0       9.46      us
-Supply level that releases the gates       0.649  0.662      0.638     V
+Supply level that releases the gates       0.633  0.649      0.620     V
 DC PSRR+                                   68.4   73.3       67.6      dB
 PSRR+ at 10 kHz                            70.2   67.8       64.4      dB
 PSRR+ at 100 kHz                           32.6   32.3       31.5      dB

@@ -979,11 +979,13 @@ move together. The replica is now one PMOS diode over a resistor and an Iref sin
 reads whether its current has reached three quarters of Iref. Vsg falls with temperature and
 Iref times an rppd resistor rises with it, like Iref times the reference's own RS. With rhigh, whose
 resistance falls with temperature, the level still spread from 0.62 V (slow_cold) to 0.45 V
-(fast_hot) in a DC sweep of the comparator alone. With rppd of 580 um the ``level`` bench gives
-0.662 V (slow_cold), 0.648 V (tt) and 0.638 V (fast_hot), and 0.605 to 0.685 V over 20 mismatch
-samples at each corner (own rows ``supply_level`` and ``supply_level_mismatch``). The sinks are
-long copies of XMBD and the PMOS devices 16 um by 2 um. With sinks of 1 um² units of the reference
-and 4 um² PMOS devices the level's sigma was 37 mV at fast_hot.
+(fast_hot) in a DC sweep of the comparator alone. The first replica, a 16 by 2 um diode over rppd
+of 580 um, gave 0.662 V (slow_cold), 0.648 V (tt) and 0.638 V (fast_hot) in the ``level`` bench,
+and 0.605 to 0.685 V over 20 mismatch samples at each corner (own rows ``supply_level`` and
+``supply_level_mismatch``). It left the gates tied at ss, 0.75 V, 85 C in one sample of 40, and
+the replica was resized (gates tied at ss, 0.75 V, 85 C, below). The sinks are long copies of XMBD.
+With sinks of 1 um² units of the reference and 4 um² PMOS devices the level's sigma was 37 mV at
+fast_hot.
 
 Three versions failed before this one, all on the schematic:
 
@@ -1040,3 +1042,69 @@ updates the bias columns of the crossings table above, which predate the compara
 rises 8.1 to 13.2 us after pd falls, 0.9 to 1.4 us later than in that table, and 3.8 to 8.3 us
 after a 100 us ramp, as before. The power-down current of the reference and the bias block is 1.1
 to 17.7 nA (ff_hot_low), against 0.6 to 16.9 nA.
+
+Gates tied at ss, 0.75 V, 85 C
+------------------------------
+
+At ss, 0.75 V and 85 C with the slow corner's passives (corner ``slow_hot`` of
+``signoff/zinda_spread.toml``), mismatch sample 36 of 40 kept ``ready`` at 0 V and ``tie`` at the
+supply 50 us after a 1 us supply ramp, so its floating gates were never released. Its level read
+0.746 V in the ``level`` bench, and a hand-run DC sweep of the whole follower put the fall of
+``lvl_b`` 11 mV higher, at 0.757 V, because ``lvl`` rises only about 3.3 mV per mV of supply near the trip
+and the inverter on it has its own threshold spread. The level at that corner was 0.711 V nominal
+with 14.8 mV of sigma. The crossings had run ss only at -20 C and 27 C.
+
+The drop across XRL was about 0.23 V at tt. Iref is PTAT, so the drop rose about 0.75 mV/K, faster
+than Vsg of the 16 by 2 um replica fell, and the level rose 0.47 mV/K at ss. The drop also turns
+every relative error of Iref into level. We ran the level bench at slow_hot over 40 samples on a
+copy of the cells with the reference as a schematic and the kit's mismatch switched off
+(``mm_ok=0``) in all but one group of devices. The sigma of each group was:
+
+=============================  ==========
+Devices with mismatch          Sigma (mV)
+=============================  ==========
+Reference (XM1, XM1C alone)    9.1 (7.7)
+XMCS, XMCK                     8.4
+XMRP, XMCP                     5.0
+XMBP, XMBD                     4.1
+XRL                            0.4
+=============================  ==========
+
+The replica is now an 8 by 8 um diode (W/L of 1, 64 um²), with XMCP matched to it and XMCH a 1:4
+copy of it, over rppd of 240 um. With XRL shorted the replica trips at 0.582 and 0.583 V (ss, -20
+and 85 C), 0.534 V (tt, both) and 0.482 and 0.483 V (ff), so it carries most of the level with no
+slope, and the drop is about 0.1 V. The level still rises with the drop, by about 0.3 mV/K, and
+the ss to ff spread of Vsg stays. The bias block keeps its count and order of devices, so
+signoff's mismatch draws of every later device are unchanged (the open-loop bench's worst sample
+at slow_cold still reads 3.10 MHz).
+
+Figures with the core extracted, from ``signoff sim signoff/zinda.toml level``, ``signoff sim
+signoff/zinda_spread.toml level release`` and ``signoff sim crossings/crossings.toml level
+release``:
+
+==================================  =====================  =====================
+Figure                              First replica          Now
+==================================  =====================  =====================
+Level at tt, slow_cold, fast_hot    0.649, 0.662, 0.638 V  0.633, 0.649, 0.620 V
+Level at slow_hot                   0.711 V                0.690 V
+tt, 20 samples                      0.612 to 0.671 V       0.612 to 0.654 V
+slow_hot, 40 samples                0.676 to 0.746 V       0.669 to 0.713 V
+slow_hot, mean plus three sigma     0.756 V                0.722 V
+Gates released, slow_hot            39 of 40 samples       40 of 40 samples
+==================================  =====================  =====================
+
+Tried and not kept, each on the level bench at the corners named:
+
+- A replica in stronger inversion (W/L of 0.25 at 8 um) rose 0.66 mV/K at ss.
+- XMCS and XMCK as series pairs of 4 um devices, four times the area, brought the sigma at
+  slow_hot to 8.6 mV over 200 samples. Their two new devices shift the mismatch draws of every later
+  device, and the open-loop bench's worst sample at slow_cold then read 3.002 MHz.
+- Sinks 8 um long raised the level 50 mV and widened its spread, to 28 mV under tt at fast_hot and
+  74 mV over it at slow_hot, because XMBD is 4 um long.
+- A larger inverter on ``lvl`` (1 by 0.5 um PMOS, 1 by 0.13 um NMOS) changed the output's drift in
+  the wake bench's 2 us of power-down at slow_cold, from 0.35 V to 0.71 V, and the dip there read
+  73.5 mV against 61.7 mV.
+
+``ready`` now rises about 1 us earlier after pd falls (9.36, 13.26 and 7.45 us at tt, slow_cold
+and fast_hot), with the same wake-up dip and inn well forward bias as before. The power-down
+current at fast_hot is 0.202 uA and the quiescent power at tt 125.8 uW.

@@ -77,6 +77,11 @@ Findings on the plan
      - critical
      - Gate resistors are biased channels near 30 MOhm, fed from a replica diode on ``vqfg``.
      - Every bench that sets an operating point prints the gates against ``vqfg``: 0.28 to 0.32 mV.
+   * - Gates tied at ss, 0.75 V, 85 C
+     - One of 40 samples kept ``ready`` low, its level 0.746 V.
+     - critical
+     - Replica diode at W/L of 1, a smaller rppd drop.
+     - zinda_spread: release 40 of 40, level at most 0.713 V.
 
 Cases from the second review
 ----------------------------
@@ -337,7 +342,7 @@ passives at each corner.
      - fixed later
      - Change 7 kept it: 17.3 mV (300 us) and 18.8 mV (1 ms) off at tt with the core extracted. A
        supply level comparator in the bias block now holds ``ready`` until the supply is above
-       0.64 to 0.66 V, and every ramp ends inside 1% (design notes, supply level for the ties;
+       0.62 to 0.65 V, and every ramp ends inside 1% (design notes, supply level for the ties;
        ``powerup`` at the three corners, core extracted).
    * - F6. Margins of the follower's loop
      - Change 2 lowers the phase margin at fast_hot from 60.7 to 55.7 deg and the unity-gain

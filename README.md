@@ -89,9 +89,20 @@ bcs). Mismatch rows use signoff's fixed seeds. The worst corner is given.
 | Common-mode step of 0.2 V back down to 1% (own row) | at most 20 us | 36.1 us (9.4 us at fast_hot) | slow_cold | extracted core | cmstep_down |
 | Forward bias of an input well during the steps (own row) | at most 400 mV | 780 mV | tt | extracted core | cmstep |
 | Power-up to 1%, 300 us and 1 ms ramps (own row) | at most 20 us | inside 1% at the ramp's end | every corner | extracted core | powerup |
-| Supply level that releases the gates (own rows) | 0.6 to 0.72 V | 0.638 to 0.662 V, samples 0.612 to 0.671 V | fast_hot, slow_cold; tt samples | extracted core | level |
+| Supply level that releases the gates (own rows) | 0.6 to 0.72 V | 0.620 to 0.649 V, samples 0.612 to 0.654 V | fast_hot, slow_cold; tt samples | extracted core | level |
 | Gain margin (own rows) | at least 10 dB | 10.81 dB, 10.27 dB worst sample | fast_hot | extracted core | openloop |
 | Overshoot of a 10 mV follower step (own row) | at most 25% | 21.8% | fast_hot | extracted core | step |
+
+A second models configuration, `signoff/zinda_spread.toml`, runs the same core at slow_hot (ss,
+0.75 V, 85 C, passives wcs), the crossing where the supply level that releases the gates is
+highest, with 40 mismatch samples. Its figures are from `signoff sim signoff/zinda_spread.toml level
+release`, with the decks and seeds of `signoff run`:
+
+| Figure | Limit | Result | Source | Bench |
+|---|---|---|---|---|
+| `ready` and the gates released 50 us after a 1 us ramp (own rows) | every sample | 40 of 40 | extracted core | release |
+| Supply level that releases the gates (own row) | at most 0.73 V | 0.669 to 0.713 V | extracted core | level |
+| The same level, mean plus three sigma (own row) | at most 0.73 V | 0.722 V | extracted core | level |
 
 The drawn cells pass the kit's KLayout DRC, netgen LVS and their locked rows in their own
 configurations (`signoff/zinda_ref.toml`, `signoff/zinda_input.toml`), Magic's DRC (`make
@@ -145,8 +156,8 @@ of which fails when it finds an error or cannot run, and then `signoff run` on e
 met, `signoff run signoff/zinda.toml` ends with `SIGNOFF OPEN` and lists the items of
 `signoff/pending`.
 
-`make crossings` runs the bias, supply level, open-loop and step benches, the pair-current loop's
-benches (cmloop, cmstep, cmrr) and the power-up bench on 300 us and 1 ms ramps at the crossings of
+`make crossings` runs the bias, supply level, gate release, open-loop and step benches, the
+pair-current loop's benches (cmloop, cmstep, cmrr) and the power-up bench on 300 us and 1 ms ramps at the crossings of
 the specification's ranges (`crossings/crossings.toml`), and the power-up bench on those ramps at
 the three main corners, outside CI. It uses 3 cores unless `CROSSINGS_JOBS` says otherwise. The
 design notes give the crossings' figures.
