@@ -23,12 +23,12 @@ XMVK vrn pd vss vss sg13_lv_nmos w=0.5u l=0.13u ; only holds vrn in power-down
 * The gates are released only above the supply at which the follower regulates with them tied.
 * Every relative error of Iref moves the level by that share of the drop across XRL, and the drop
 * rises with temperature like Iref. The replica diode therefore carries most of the level at a W/L
-* of 1, where with XRL shorted it trips within 1 mV from -20 to 85 C, and the drop is about 0.1 V. The
-* supply at which the replica passes three quarters of Iref is 0.62 to 0.65 V at the three corners
-* and 0.69 V at ss, 0.75 V, 85 C. Below it lvl_b empties the timer and opens its latch. The
-* comparator stays on, because it can read high while the reference is still starting, and its
-* later low reading undoes that early count.
-XMRP stack stack vdd vdd sg13_lv_pmos w=8u l=8u ; W/L of 1 for a flat Vsg on the PTAT Iref, 64 um2 for matching
+* of 1, where with XRL shorted it trips within 1 mV from -20 to 85 C, and the drop is about 0.1 V.
+* The supply at which the replica passes three quarters of Iref is 0.62 to 0.65 V at the three
+* corners and 0.69 to 0.70 V at ss, 0.75 V, 85 C. Below it lvl_b empties the timer and opens its
+* latch. The comparator stays on, because it can read high while the reference is still starting,
+* and its later low reading undoes that early count.
+XMRP stack stack vdd vdd sg13_lv_pmos w=8u l=8u ; W/L of 1, flat with temperature, 64 um2 for matching
 XRL stack stack_low vss rppd w=0.5u l=240u b=0 ; about 0.13 MOhm, a small share of the level
 XMCS stack_low bias_diode stack_foot vss sg13_lv_nmos w=8u l=4u ng=4 ; Iref, a copy of XMBD
 XMCP lvl stack vdd vdd sg13_lv_pmos w=8u l=8u ; the replica's current, matched to XMRP

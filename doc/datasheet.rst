@@ -7,8 +7,9 @@ the gate through a MIM capacitor, so the pair works with its inputs 0.3 V below 
 stages with nested Miller compensation drive 33 pF. The macro carries its own constant-gm
 reference, a power-down pin and a ``ready`` output that rises once the bias has settled and the
 floating gates are released, which defines the wake-up. The gates are released only while the
-supply is above a level of 0.64 to 0.66 V, so a slow supply ramp or a supply that sags below that
-level keeps or puts the gates tied and ``ready`` low.
+supply is above a level of 0.62 to 0.65 V at tt, slow_cold and fast_hot, 0.56 to 0.70 V over the
+crossings of process and temperature and 0.54 to 0.72 V over their mismatch samples, so a slow
+supply ramp or a supply that sags below that level keeps or puts the gates tied and ``ready`` low.
 
 Pins
 ----
@@ -74,7 +75,7 @@ Input noise at 1 MHz, the design's aim (own row)                  at most 30 nV/
 Offset sigma, 30 mismatch samples                                 at most 4 mV        2.65 mV                      slow_cold            extracted core                offset
 Wake-up to 1% as a follower                                       at most 20 us       10.5 us                      slow_cold            extracted core                wake
 Power-up to 1%, 1 us and 100 us ramps                             at most 20 us       11.0 us                      slow_cold            extracted core                powerup
-Reference start-up to 1%                                          at most 20 us       14.0 us                      slow_cold            extracted core                powerup
+Reference start-up to 1%                                          at most 20 us       10.1 us                      slow_cold            extracted core                powerup
 Power-down current at 0.95 V, ff, 85 C                            at most 0.5 uA      0.20 uA                      fast_hot             extracted core                pd
 Quiescent power at 0.8 V, tt, 27 C                                at most 130 uW      125.8 uW                     tt                   extracted core                power
 DC PSRR+ (stretch)                                                at least 30 dB      67.6 dB                      fast_hot             extracted core                psrr
@@ -136,6 +137,9 @@ corners on the design with the stability change (the same decks, netlists and se
 signoff/zinda.toml``), or from the model where the row says so. The new devices of the stability
 change and of the soft start shift signoff's mismatch draws of every later device, so the offset
 sigma moved by its sampling spread (3.37 to 2.65 mV at slow_cold) with no change at DC.
+The rows of the supply level, the wake-up, the power-up, the power-down current and the quiescent
+power are from runs of those benches with the resized supply level replica, which keeps the bias
+block's count and order of devices and so every later mismatch draw.
 
 =========================================  =====  =========  ========  =======
 Figure                                     tt     slow_cold  fast_hot  Unit
@@ -149,9 +153,9 @@ Input noise at 10 kHz                      297    263        320       nV/rtHz
 Input noise at 100 kHz                     59.2   45.0       79.9      nV/rtHz
 Input noise at 1 MHz                       23.3   22.1       24.0      nV/rtHz
 Offset sigma, 30 samples                   2.38   2.65       2.05      mV
-Wake-up to 1%                              5.46   10.5       8.37      us
+Wake-up to 1%                              5.46   10.5       7.48      us
 Output's fall after pd falls               43.4   61.7       30.2      mV
-Power-up to 1%, worst of 1 us and 100 us   5.72   11.0       9.46      us
+Power-up to 1%, worst of 1 us and 100 us   5.72   11.0       9.44      us
 Supply level that releases the gates       0.633  0.649      0.620     V
 DC PSRR+                                   68.4   73.3       67.6      dB
 PSRR+ at 10 kHz                            70.2   67.8       64.4      dB

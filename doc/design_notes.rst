@@ -517,11 +517,14 @@ Crossings
 ---------
 
 The crossings are the corners that the specification's ranges allow besides the three main
-corners. Three move supply and temperature with nominal passive devices (ss_cold_low at ss, 0.75 V
-and -20 C, ff_hot_low at ff, 0.75 V and 85 C, ff_cold_high at ff, 0.95 V and -20 C), and four set
-the resistors, capacitors and HBTs at wcs or bcs at 0.8 V and 27 C (ss_wcs, ss_bcs, ff_wcs,
-ff_bcs). ``make crossings`` runs six benches at every crossing. The figures below are from one run
-of each on the design with the noise change, one bench at a time::
+corners. Seven move supply and temperature with nominal passive devices (ss_cold_low at ss, 0.75 V
+and -20 C, ff_hot_low at ff, 0.75 V and 85 C, ff_cold_high at ff, 0.95 V and -20 C, and
+ss_hot_low, tt_cold_low, tt_hot_low and ff_cold_low on the lowest supply), and four set the
+resistors, capacitors and HBTs at wcs or bcs at 0.8 V and 27 C (ss_wcs, ss_bcs, ff_wcs, ff_bcs).
+``make crossings`` runs eight benches at every crossing. The four crossings on the lowest supply
+that came with the gates' release (design notes, gates tied at ss, 0.75 V, 85 C) have so far run
+the level and release benches only. The figures below are from one run of each on the design with
+the noise change, one bench at a time::
 
     signoff sim crossings/crossings.toml BENCH -j 6
 
@@ -1092,6 +1095,13 @@ slow_hot, 40 samples                0.676 to 0.746 V       0.669 to 0.713 V
 slow_hot, mean plus three sigma     0.756 V                0.722 V
 Gates released, slow_hot            39 of 40 samples       40 of 40 samples
 ==================================  =====================  =====================
+
+Over the crossings of process and temperature (``signoff sim crossings/crossings.toml level`` and
+``release``, nominal and 40 samples on the lowest supply) the level is 0.563 V (ff, -20 C) to
+0.700 V (ss, 85 C, typical passives) nominal and 0.540 to 0.723 V over the samples, and every one of
+40 samples at ss, 0.75 V, 85 C with typical passives releases its gates. The trip of ``lvl_b``,
+which the level bench now prints beside the level, lies within 6 mV of the nominal level at every
+crossing, and its highest sample at ss, 0.75 V, 85 C is 0.731 V. POWERUP_CROSSINGS
 
 Tried and not kept, each on the level bench at the corners named:
 

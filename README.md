@@ -74,7 +74,7 @@ bcs). Mismatch rows use signoff's fixed seeds. The worst corner is given.
 | Offset sigma, 30 mismatch samples | at most 4 mV | 2.65 mV | slow_cold | extracted core | offset |
 | Wake-up to 1% as a follower | at most 20 us | 10.5 us | slow_cold | extracted core | wake |
 | Power-up to 1%, 1 us and 100 us ramps | at most 20 us | 11.0 us | slow_cold, 1 us | extracted core | powerup |
-| Reference start-up to 1% | at most 20 us | 14.0 us | slow_cold, 1 us | extracted core | powerup |
+| Reference start-up to 1% | at most 20 us | 10.1 us | slow_cold, 1 us | extracted core | powerup |
 | Power-down current at 0.95 V, ff, 85 C | at most 0.5 uA | 0.20 uA | fast_hot | extracted core | pd |
 | Quiescent power at 0.8 V, tt | at most 130 uW | 125.8 uW | tt | extracted core | power |
 | DC PSRR+ (stretch) | at least 30 dB | 67.6 dB | fast_hot | extracted core | psrr |
