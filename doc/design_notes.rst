@@ -1101,9 +1101,14 @@ Over the crossings of process and temperature (``signoff sim crossings/crossings
 0.700 V (ss, 85 C, typical passives) nominal and 0.540 to 0.723 V over the samples, and every one of
 40 samples at ss, 0.75 V, 85 C with typical passives releases its gates. The trip of ``lvl_b``,
 which the level bench now prints beside the level, lies within 6 mV of the nominal level at every
-crossing, and its highest sample at ss, 0.75 V, 85 C is 0.731 V. POWERUP_CROSSINGS
+crossing, and its highest sample at ss, 0.75 V, 85 C is 0.731 V.
 
-Tried and not kept, each on the level bench at the corners named:
+On 300 us and 1 ms ramps (``signoff sim crossings/crossings.toml powerup --at tramp=300e-6,1e-3``
+at ff_cold_high and the four new crossings) ``ready`` rose at 0.57 to 0.59 V at ff and -20 C, where
+the level is lowest, and at 0.71 to 0.72 V at ss, 0.75 V, 85 C, and the output was inside 1% at the
+end of every ramp.
+
+Tried and not kept, on the level bench unless another is named:
 
 - A replica in stronger inversion (W/L of 0.25 at 8 um) rose 0.66 mV/K at ss.
 - XMCS and XMCK as series pairs of 4 um devices, four times the area, brought the sigma at
