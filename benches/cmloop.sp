@@ -36,7 +36,7 @@ Rfb out inn 1k
 
 * The detector latch, the follower loop and the pair-current loop make the operating point hard to
 * find, so the powered-up state is given as a first guess.
-.nodeset v(ready)={vdd} v(xbias.charge)={vdd} v(xcm.vint)=0.25 v(out)={vdd-0.3} v(inn)={vdd-0.3}
+.nodeset v(ready)={vdd} v(xbias.charge)={vdd} v(xbias.lvl)={vdd} v(xbias.lvl_b)=0 v(xcm.vint)=0.25 v(out)={vdd-0.3} v(inn)={vdd-0.3}
 .options method=gear itl1=500 rshunt=1e15
 .include operating_point.inc
 .control

@@ -19,7 +19,7 @@ Rfb out inn 1k
 
 * The detector latch, the follower loop and the pair-current loop make the operating point hard to
 * find, so the powered-up state is given as a first guess.
-.nodeset v(ready)={vdd} v(xdut.xbias.charge)={vdd} v(xdut.xcm.vint)=0.25 v(out)={vdd-0.3} v(inn)={vdd-0.3}
+.nodeset v(ready)={vdd} v(xdut.xbias.charge)={vdd} v(xdut.xbias.lvl)={vdd} v(xdut.xbias.lvl_b)=0 v(xdut.xcm.vint)=0.25 v(out)={vdd-0.3} v(inn)={vdd-0.3}
 .options method=gear reltol=1e-4 itl1=500 rshunt=1e15
 .include operating_point.inc
 .control

@@ -24,7 +24,7 @@ Rfb fb inn 1k
 
 * The detector latch, the follower loop and the pair-current loop make the operating point hard to
 * find, so the powered-up state is given as a first guess.
-.nodeset v(ready)={vdd} v(xdut.xbias.charge)={vdd} v(xdut.xcm.vint)=0.25 v(out)={vcm} v(inn)={vcm}
+.nodeset v(ready)={vdd} v(xdut.xbias.charge)={vdd} v(xdut.xbias.lvl)={vdd} v(xdut.xbias.lvl_b)=0 v(xdut.xcm.vint)=0.25 v(out)={vcm} v(inn)={vcm}
 .options method=gear itl1=500 rshunt=1e15
 .include ../benches/operating_point.inc
 .control

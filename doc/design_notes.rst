@@ -1108,6 +1108,13 @@ at ff_cold_high and the four new crossings) ``ready`` rose at 0.57 to 0.59 V at 
 the level is lowest, and at 0.71 to 0.72 V at ss, 0.75 V, 85 C, and the output was inside 1% at the
 end of every ramp.
 
+In the first whole run with the new replica the model bench's open-loop deck found no operating
+point with ``ready`` high at slow_cold in its eight attempts, where every other bench found one.
+The first guess of the powered-up state set ``ready`` and the timer's node but left ``lvl`` and
+``lvl_b`` free, and Newton's method then settled with ``lvl_b`` high, which empties the timer. Every
+deck that guesses the powered-up state now also sets ``lvl`` to the supply and ``lvl_b`` to 0, and
+the model bench at slow_cold gives its figures as before (9.3% noise error, THD ratio 0.88).
+
 Tried and not kept, on the level bench unless another is named:
 
 - A replica in stronger inversion (W/L of 0.25 at 8 um) rose 0.66 mV/K at ss.

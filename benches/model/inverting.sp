@@ -19,7 +19,7 @@ Rf inn out 100k
 xdut vdd 0 inp inn out pd ready zinda
 CL out 0 33p
 
-.nodeset v(ready)={vdd} v(xdut.xbias.charge)={vdd} v(xdut.xcm.vint)=0.25 v(out)={vdd-0.3} v(inn)={vdd-0.3}
+.nodeset v(ready)={vdd} v(xdut.xbias.charge)={vdd} v(xdut.xbias.lvl)={vdd} v(xdut.xbias.lvl_b)=0 v(xdut.xcm.vint)=0.25 v(out)={vdd-0.3} v(inn)={vdd-0.3}
 .options method=gear reltol=1e-4 itl1=500 rshunt=1e15
 .include @OPERATING_POINT@
 .control

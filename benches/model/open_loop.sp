@@ -28,7 +28,7 @@ CL out 0 33p
 Iinject 0 out dc 0 ac 0
 Ix2 0 xdut.x2 dc 0 ac 0
 
-.nodeset v(ready)={vdd} v(xdut.xbias.charge)={vdd} v(xdut.xcm.vint)=0.25 v(out)={vdd-0.3} v(inn)={vdd-0.3}
+.nodeset v(ready)={vdd} v(xdut.xbias.charge)={vdd} v(xdut.xbias.lvl)={vdd} v(xdut.xbias.lvl_b)=0 v(xdut.xcm.vint)=0.25 v(out)={vdd-0.3} v(inn)={vdd-0.3}
 .options method=gear itl1=500 rshunt=1e15
 .include @OPERATING_POINT@
 .control
