@@ -157,10 +157,10 @@ met, `signoff run signoff/zinda.toml` ends with `SIGNOFF OPEN` and lists the ite
 `signoff/pending`.
 
 `make crossings` runs the bias, supply level, gate release, open-loop and step benches, the
-pair-current loop's benches (cmloop, cmstep, cmrr) and the power-up bench on 300 us and 1 ms ramps at the crossings of
-the specification's ranges (`crossings/crossings.toml`), and the power-up bench on those ramps at
-the three main corners, outside CI. It uses 3 cores unless `CROSSINGS_JOBS` says otherwise. The
-design notes give the crossings' figures.
+pair-current loop's benches (cmloop, cmstep, cmrr) and the power-up bench on 300 us and 1 ms ramps
+at the crossings of the specification's ranges (`crossings/crossings.toml`), and the power-up bench
+on those ramps at the three main corners, outside CI. It uses 3 cores unless `CROSSINGS_JOBS` says
+otherwise. The design notes give the crossings' figures.
 
 `make datasheet` runs the benches of the datasheet's figures without a limit (output swing, input
 range, input bias current, slew and settling, PSRR+ against frequency) at the three corners, outside
