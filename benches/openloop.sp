@@ -33,7 +33,9 @@ Rfb fb inn 1k
 set wr_singlescale
 set wr_vecnames
 let ready_v = v(ready)
+let ready_pct = 100*v(ready)/v(vdd)
 echo "ready_v = $&ready_v"
+echo "ready_pct = $&ready_pct"
 let dg1 = 1000*(v(xdut.xin.g1)-v(xdut.ibias))
 let dg2 = 1000*(v(xdut.xin.g2)-v(xdut.ibias))
 echo "dg1_mv = $&dg1"
