@@ -15,7 +15,7 @@ XMBF2 bias_foot2 pd_b vss vss sg13_lv_nmos w=1u l=0.13u ; same footer as XMBD
 
 * OUTPUT NMOS REPLICA LINE
 XMVP vrn vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=8 ; 1:1 copy of the reference mirror
-XMVN vrn vrn vrn_foot vss sg13_lv_nmos w=2.1u l=1u ; MNO is 57 of these widths, so it runs at half this density
+XMVN vrn vrn vrn_foot vss sg13_lv_nmos w=1u l=1u ; one unit of MNO
 XMVF vrn_foot pd_b vss vss sg13_lv_nmos w=1u l=0.13u ; one unit of MNO's footer
 XMVK vrn pd vss vss sg13_lv_nmos w=0.5u l=0.13u ; only holds vrn in power-down
 

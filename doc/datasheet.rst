@@ -37,7 +37,9 @@ fast_hot    ff       0.95   85 C         bcs (low R, low C)
 slow_hot    ss       0.75   85 C         wcs (high R, high C)
 ==========  =======  =====  ===========  ====================
 
-slow_hot carries only the rows of the gates' release, in ``signoff/zinda_spread.toml``.
+slow_hot carries only the rows of the gates' release and of the follower's loop over 40 mismatch
+samples, in ``signoff/zinda_spread.toml``, which also runs the loop's rows at slow_cold over 40
+samples.
 
 Unless a row says otherwise, the input common mode is VDD-0.3 V, the load is 33 pF and the
 sources and the feedback resistor are 1 kOhm. The swing at slow_cold has no figure: its run found
@@ -102,6 +104,9 @@ Supply level, 20 mismatch samples at tt (own row)                 0.6 to 0.72 V 
 Gates released at slow_hot, 40 samples (own rows)                 every sample        40 of 40                     slow_hot             extracted core                release
 Supply level at slow_hot, 40 samples (own row)                    at most 0.73 V      0.713 V                      slow_hot             extracted core                level
 The same level, mean plus three sigma (own row)                   at most 0.73 V      0.722 V                      slow_hot             extracted core                level
+Unity-gain bandwidth, 40 samples (own row, not met)               at least 3 MHz      2.882 MHz                    slow_hot             extracted core                openloop
+Phase margin, 40 samples (own row)                                at least 45 deg     61.9 deg                     slow_hot             extracted core                openloop
+``ready`` high at the loop's operating point (own row)            every sample        80 of 80                     slow_hot, slow_cold  extracted core                openloop
 Gain margin (own row)                                             at least 10 dB      10.81 dB                     fast_hot             extracted core                openloop
 Gain margin, 20 mismatch samples (own row)                        at least 10 dB      10.27 dB                     fast_hot             extracted core                openloop
 Overshoot of a 10 mV follower step (own row)                      at most 25%         21.8%                        fast_hot             extracted core                step
@@ -199,8 +204,11 @@ Known limitations
 - A 200 mV follower step up slews at 0.054 V/us at slow_cold (0.156 V/us at tt) and ends 5.2 mV
   short of its final value after 18 us at slow_cold. A 200 mV step down settles only at fast_hot
   (10.9 us). The figures of every corner are in ``datasheet/results.md``.
-- The gain margin (10.27 dB worst sample, fast_hot) and the unity-gain frequency (3.10 MHz worst
-  sample, slow_cold) leave little room in mismatch, because the two trade through Rz1.
+- The unity-gain frequency spreads 1.5 times from ss with the slow passives to ff with the fast
+  ones, because gm_eff follows the reference's rppd and Cc1 the MIM corner. At ss, 0.75 V it misses
+  3 MHz in 3 of 40 mismatch samples at 85 C (2.882 MHz) and in 1 of 40 at -20 C (2.908 MHz), and the
+  own row ``spread_ugbw`` is not met. At fast_hot the gain margin (10.27 dB worst sample) and the
+  step overshoot (21.8%) leave no room for more bandwidth.
 
 Curves
 ------

@@ -1130,3 +1130,90 @@ Tried and not kept, on the level bench unless another is named:
 ``ready`` now rises about 1 us earlier after pd falls (9.36, 13.26 and 7.45 us at tt, slow_cold
 and fast_hot), with the same wake-up dip and inn well forward bias as before. The power-down
 current at fast_hot is 0.202 uA and the quiescent power at tt 125.8 uW.
+
+Unity-gain frequency at the slow corners in mismatch
+----------------------------------------------------
+
+At ss, 0.75 V with the slow corner's passives the follower's unity-gain frequency sits 1 to 2 sigma
+of its mismatch spread above 3 MHz. ``signoff sim signoff/zinda_spread.toml openloop --samples 40``
+on a0aa85e, core extracted, gave 2.882 MHz worst at 85 C (slow_hot; mean 3.095, sigma 0.086) and
+2.908 MHz worst at -20 C (slow_cold; mean 3.240, sigma 0.137), against at least 3 MHz, with the
+phase margin at 61.9 deg or more and ``ready`` high in every sample.
+
+Cause. Nominal runs of the openloop deck at the twelve crossings of 0.75 and 0.95 V, -20 and 85 C
+and tt (typical passives), ss (wcs) and ff (bcs) gave 3.09 to 3.22 MHz at ss, 3.72 to 3.88 MHz at
+tt and 4.60 to 4.71 MHz at ff. The frequency is gm_eff/Cc1, with gm_eff following the reference's
+rppd and Cc1 the MIM corner: (1.1 x 1.1)/(0.9 x 0.9) is 1.49, and the process adds about 2%. The
+fast corner has no room for more: its gain margin is 10.81 dB (10.27 dB worst sample) and its step
+overshoot 21.8% against 25%. Runs of 40 samples at slow_cold with the blocks from their schematics
+and mismatch switched off (``mm_ok=0``) in all but one group of devices put the spread in the pair
+current: sigma 0.090 MHz from the reference, 0.051 from the pair-current loop (0.033 from its
+target copy XMT, 0.036 from its NMOS mirror), 0.042 from the load and sense devices, 0.016 from the
+bias block, 0.010 from the rest of the input cell and 0.007 or less from stage 2, the output stage
+and the pair itself, against 0.120 with every device.
+
+Tried on the openloop and step decks, nominal, core extracted, and not kept:
+
+- Rz1 in rhigh (corner +-25%) tracks sheet resistance more than RS, so gm1 Rz1 rises at wcs. Its
+  -2300 ppm/K cut the gain margin at slow_cold to 10.6 dB at the same value (7.7 dB at 7 kOhm),
+  and slow_hot gained nothing (3.07 MHz).
+- Rz1 as rhigh and rsil in series, near zero temperature coefficient (+-20%): +1.5% at slow_hot and
+  +0.36 dB of gain margin at fast_hot, but the overshoot at fast_hot rose to 23.4%, and to 28.0%
+  with Cc1 8% smaller.
+- Rz1 in rsil (+3100 ppm/K): +3.2% at slow_hot, gain margin 10.21 dB at fast_hot.
+- Rz1 of 6.2 kOhm: +2.8% at slow_hot, gain margin 9.88 dB at fast_hot. With Cff of 5.4 pF as well the
+  overshoot fell to 15.3% but the gain margin to 9.63 dB.
+- Rz2 of 5 kOhm: 1.4 dB more gain margin at fast_hot, 5 deg less phase margin, and with a larger Rz1
+  and smaller Cc1 an overshoot of 31%.
+- MPO and the mirror M6 twice as wide (same current, more gm per uA in the PMOS): the gain margin fell
+  0.9 dB at every corner, with the larger gate on x2.
+- The last attempt below with MFO and the replica's footer twice as wide as well: the output's
+  power-down level rose and the inn well's forward bias during the wake-up read 516 mV at tt against
+  461 mV, a listed miss worsened by 12%.
+- The last attempt with the ``vrn`` replica as two 1 um fingers: the narrow fingers need more Vgs,
+  and the quiescent power at tt read 137 uW against 130 uW.
+
+The last attempt, run in full and not kept, changed zinda_output and the bias block's replica line:
+
+- MNO 120 um in 16 fingers of 7.5 um and the replica XMVN 2.1 um, so MNO carries its current at
+  half the density, with more gm per uA (126.0 uW at tt). Alone, with the footers doubled too, it
+  lowered the overshoot at fast_hot by 2.1 points and raised the phase margin by 2.3 deg.
+- Cc2 of 3.5 pF (4.7 pF now), which lifts the unity-gain frequency at every corner.
+- Cff of 6.5 pF (2 pF now), with 340 fF of plate load on gn, which returned the gain margin and the
+  overshoot at fast_hot.
+
+It keeps the count and order of devices, so signoff's mismatch draws are those of the design.
+Figures with the core extracted, from ``signoff sim signoff/zinda_spread.toml openloop --samples
+40``, ``signoff sim signoff/zinda.toml openloop --samples 20`` and the openloop, step, wake, pd,
+power and cmstep_down decks at the three corners, on 0c27c51:
+
+===================================  ======================  ======================
+Figure                               Design                  Attempt
+===================================  ======================  ======================
+UGBW, slow_hot (MHz)                 3.086                   3.278
+UGBW, slow_hot, 40 samples (MHz)     2.882 worst, sd 0.086   3.053 worst, sd 0.093
+UGBW, slow_cold (MHz)                3.222                   3.426
+UGBW, slow_cold, 40 samples (MHz)    2.908 worst, sd 0.137   3.077 worst, sd 0.150
+UGBW, tt and fast_hot (MHz)          3.81, 4.71              4.03, 4.96
+Gain margin, fast_hot (dB)           10.81                   10.80
+Gain margin, fast_hot, 20 samples    10.27                   10.30
+Phase margin, fast_hot (deg)         54.2                    54.2
+Step overshoot, tt, fast_hot (%)     15.4, 21.8              13.4, 22.5
+Wake-up dip (mV)                     43.4, 61.7, 30.2        36.9, 53.4, 24.2
+Inn well forward at wake-up (mV)     461, 458, 405           462, 468, 417
+Wake-up time, slow_cold (us)         10.5                    12.8
+Step down, cmstep_down (us)          21.3, 36.1, 9.4         21.4, 36.2, 9.6
+Power-down current, fast_hot (uA)    0.202                   0.213
+Quiescent power, tt (uW)             125.8                   126.0
+===================================  ======================  ======================
+
+Three figures are at tt, slow_cold and fast_hot in turn. Over the twelve crossings above, nominal,
+the attempt gave 3.28 (ss, 0.75 V, 85 C) to 4.96 MHz, a gain margin of 10.80 dB or more and a phase
+margin of 51.9 deg or more. ``signoff run signoff/zinda.toml`` on 0c27c51 then failed the power-up
+at slow_cold after the 1 us ramp. The follower settles 15 us after the ramp, but 4.8 mV below its
+operating point (0.4454 against 0.4502 V), outside the 1% band, and stays there to the end of the
+record. The same bench with Cff back at 2 pF, every other change kept, ended 0.4 mV from it, and
+the design ends 0.3 mV from it. We expect the cause on gn, whose DC returns only through the 10 MOhm
+gate resistor while 6.5 pF couples o1's power-up excursion onto it, but this was not simulated
+further. The attempt was reverted, and the row stays open. A Cff of 4 to 5 pF, or a faster return of gn, would be the next run, and
+with it the power-up and wake benches at every corner before the loop's figures.

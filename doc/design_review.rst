@@ -82,6 +82,11 @@ Findings on the plan
      - critical
      - Replica diode at W/L of 1, a smaller rppd drop.
      - zinda_spread: release 40 of 40, level at most 0.713 V.
+   * - UGBW in mismatch at ss, 0.75 V
+     - 2.88 MHz worst sample at 85 C, 2.91 at -20 C.
+     - major
+     - Open. Nine compensation and output-stage changes run, none kept.
+     - zinda_spread openloop, 40 samples: ``spread_ugbw`` pending.
 
 Cases from the second review
 ----------------------------

@@ -95,14 +95,18 @@ bcs). Mismatch rows use signoff's fixed seeds. The worst corner is given.
 
 A second models configuration, `signoff/zinda_spread.toml`, runs the same core at slow_hot (ss,
 0.75 V, 85 C, passives wcs), the crossing where the supply level that releases the gates is
-highest, with 40 mismatch samples. Its figures are from `signoff sim signoff/zinda_spread.toml level
-release`, with the decks and seeds of `signoff run`:
+highest and the follower's unity-gain frequency lowest, and at slow_cold, with 40 mismatch samples.
+Its figures are from `signoff sim signoff/zinda_spread.toml level release openloop`, with the decks
+and seeds of `signoff run`:
 
 | Figure | Limit | Result | Source | Bench |
 |---|---|---|---|---|
 | `ready` and the gates released 50 us after a 1 us ramp (own rows) | every sample | 40 of 40 | extracted core | release |
 | Supply level that releases the gates (own row) | at most 0.73 V | 0.669 to 0.713 V | extracted core | level |
 | The same level, mean plus three sigma (own row) | at most 0.73 V | 0.722 V | extracted core | level |
+| Unity-gain bandwidth into 33 pF, slow_hot and slow_cold (own row, not met) | at least 3 MHz, every sample | 2.882 MHz (slow_hot), 2.908 MHz (slow_cold) | extracted core | openloop |
+| Phase margin, the same samples (own row) | at least 45 deg, every sample | 61.9 deg (slow_hot) | extracted core | openloop |
+| `ready` high at the loop bench's operating point (own row) | every sample | 80 of 80 | extracted core | openloop |
 
 The drawn cells pass the kit's KLayout DRC, netgen LVS and their locked rows in their own
 configurations (`signoff/zinda_ref.toml`, `signoff/zinda_input.toml`), Magic's DRC (`make
@@ -111,7 +115,8 @@ drc-magic`) and our own measurement of LU.b and the wide-metal spacings (`make r
 Not met, and listed in `signoff/pending` with their figures: the step back down at tt and slow_cold
 and the forward bias of the input well that it causes, the output's fall after pd falls (61.7 mV at
 slow_cold against 50 mV) and the inn well's forward bias during the wake-up (461 mV at tt against
-400 mV).
+400 mV), and the unity-gain frequency over 40 mismatch samples at slow_hot and
+slow_cold (2.882 MHz worst against 3 MHz).
 The four leaf cells not yet drawn (`zinda_bias`, `zinda_stage2`, `zinda_output`, `zinda_cmloop`) and
 the whole macro's top cell, LEF and symbol are listed there too, and the next lock's limits files
 for the four cells sit unchanged in `signoff/`.
