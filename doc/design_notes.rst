@@ -1140,8 +1140,9 @@ on a0aa85e, core extracted, gave 2.882 MHz worst at 85 C (slow_hot; mean 3.095, 
 2.908 MHz worst at -20 C (slow_cold; mean 3.240, sigma 0.137), against at least 3 MHz, with the
 phase margin at 61.9 deg or more and ``ready`` high in every sample.
 
-Cause. Nominal runs of the openloop deck at the twelve crossings of 0.75 and 0.95 V, -20 and 85 C
-and tt (typical passives), ss (wcs) and ff (bcs) gave 3.09 to 3.22 MHz at ss, 3.72 to 3.88 MHz at
+Cause. Nominal ``signoff sim`` runs of the openloop deck, core extracted, in a working configuration
+(not committed) with the twelve crossings of 0.75 and 0.95 V, -20 and 85 C and tt (typical
+passives), ss (wcs) and ff (bcs) as corners gave 3.09 to 3.22 MHz at ss, 3.72 to 3.88 MHz at
 tt and 4.60 to 4.71 MHz at ff. The frequency is gm_eff/Cc1, with gm_eff following the reference's
 rppd and Cc1 the MIM corner: (1.1 x 1.1)/(0.9 x 0.9) is 1.49, and the process adds about 2%. The
 fast corner has no room for more: its gain margin is 10.81 dB (10.27 dB worst sample) and its step
@@ -1161,12 +1162,12 @@ Tried on the openloop and step decks, nominal, core extracted, and not kept:
   +0.36 dB of gain margin at fast_hot, but the overshoot at fast_hot rose to 23.4%, and to 28.0%
   with Cc1 8% smaller.
 - Rz1 in rsil (+3100 ppm/K): +3.2% at slow_hot, gain margin 10.21 dB at fast_hot.
-- Rz1 of 6.2 kOhm: +2.8% at slow_hot, gain margin 9.88 dB at fast_hot. With Cff of 5.4 pF as well the
-  overshoot fell to 15.3% but the gain margin to 9.63 dB.
+- Rz1 of 6.2 kOhm: +2.8% at slow_hot, gain margin 9.88 dB at fast_hot. With Cff of 5.4 pF as well
+  the overshoot fell to 15.3% but the gain margin to 9.63 dB.
 - Rz2 of 5 kOhm: 1.4 dB more gain margin at fast_hot, 5 deg less phase margin, and with a larger Rz1
   and smaller Cc1 an overshoot of 31%.
-- MPO and the mirror M6 twice as wide (same current, more gm per uA in the PMOS): the gain margin fell
-  0.9 dB at every corner, with the larger gate on x2.
+- MPO and the mirror M6 twice as wide (same current, more gm per uA in the PMOS): the gain margin
+  fell 0.9 dB at every corner, with the larger gate on x2.
 - The last attempt below with MFO and the replica's footer twice as wide as well: the output's
   power-down level rose and the inn well's forward bias during the wake-up read 516 mV at tt against
   461 mV, a listed miss worsened by 12%.
@@ -1185,7 +1186,8 @@ The last attempt, run in full and not kept, changed zinda_output and the bias bl
 It keeps the count and order of devices, so signoff's mismatch draws are those of the design.
 Figures with the core extracted, from ``signoff sim signoff/zinda_spread.toml openloop --samples
 40``, ``signoff sim signoff/zinda.toml openloop --samples 20`` and the openloop, step, wake, pd,
-power and cmstep_down decks at the three corners, on 0c27c51:
+power and cmstep_down decks at the three corners, on 0c27c51 for the attempt and a0aa85e for the
+design:
 
 ===================================  ======================  ======================
 Figure                               Design                  Attempt
@@ -1215,5 +1217,6 @@ operating point (0.4454 against 0.4502 V), outside the 1% band, and stays there 
 record. The same bench with Cff back at 2 pF, every other change kept, ended 0.4 mV from it, and
 the design ends 0.3 mV from it. We expect the cause on gn, whose DC returns only through the 10 MOhm
 gate resistor while 6.5 pF couples o1's power-up excursion onto it, but this was not simulated
-further. The attempt was reverted, and the row stays open. A Cff of 4 to 5 pF, or a faster return of gn, would be the next run, and
-with it the power-up and wake benches at every corner before the loop's figures.
+further. The attempt was reverted, and the row stays open. A Cff of 4 to 5 pF, or a faster return
+of gn, would be the next run, and with it the power-up and wake benches at every corner before the
+loop's figures.
