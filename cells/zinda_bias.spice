@@ -14,9 +14,9 @@ XMB ibias bias_diode bias_foot2 vss sg13_lv_nmos w=8u l=4u ng=4 ; matched to XMB
 XMBF2 bias_foot2 pd_b vss vss sg13_lv_nmos w=1u l=0.13u ; same footer as XMBD
 
 * OUTPUT NMOS REPLICA LINE
-XMVP vrn vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=8 ; 1:1 copy of the reference mirror
-XMVN vrn vrn vrn_foot vss sg13_lv_nmos w=1u l=1u ; one unit of MNO
-XMVF vrn_foot pd_b vss vss sg13_lv_nmos w=1u l=0.13u ; one unit of MNO's footer
+XMVP vrn vbp vdd vdd sg13_lv_pmos w=24u l=2u ng=12 ; 1.5 Iref, restores gn within the tie after Cff kicks it at power-up
+XMVN vrn vrn vrn_foot vss sg13_lv_nmos w=2.9u l=1u ; MNO near 106 uA at tt, width found by simulation
+XMVF vrn_foot pd_b vss vss sg13_lv_nmos w=1.5u l=0.13u ; scaled with the replica current
 XMVK vrn pd vss vss sg13_lv_nmos w=0.5u l=0.13u ; only holds vrn in power-down
 
 * SUPPLY LEVEL COMPARATOR

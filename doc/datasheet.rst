@@ -58,60 +58,61 @@ The runs are ``signoff sim signoff/zinda.toml BENCH --corner CORNER`` for the ro
 specification and the own rows, ``signoff sim signoff/zinda_spread.toml BENCH`` for those at
 slow_hot, and ``signoff sim datasheet/datasheet.toml BENCH --corner CORNER``
 (``make datasheet``) for the figures without a limit. Mismatch rows use signoff's fixed seeds. The
-figures of slew and settling were run again on the design with the stability change. The other
-figures without a limit (output swing, input range, input bias current and PSRR+ at 1 MHz) were made
-before the noise change and have not been run again since, so they describe the loop with Rk of
-50 kOhm.
+figures without a limit have not been run again since the output stage change that lifts the
+unity-gain frequency at the slow corners (MNO twice as wide, Cc2 3.5 pF, Cff 6.5 pF and ``vrn`` at
+1.5 Iref). The figures of slew and settling are from the design with the stability change. The
+other figures without a limit (output swing, input range, input bias current and PSRR+ at 1 MHz)
+were made before the noise change, so they describe the loop with Rk of 50 kOhm.
 
 ================================================================  ==================  ===========================  ===================  ============================  ================
 Figure                                                            Limit               Worst                        At                   Source                        Bench
 ================================================================  ==================  ===========================  ===================  ============================  ================
 Gain error, inverting at -1, 400 mVpp at 100 kHz                  at most 1%          0.37%                        fast_hot             extracted core                inverting
-DC open-loop gain                                                 at least 60 dB      66.9 dB                      fast_hot             extracted core                openloop
-Unity-gain bandwidth into 33 pF                                   at least 3 MHz      3.22 MHz                     slow_cold            extracted core                openloop
-Unity-gain bandwidth, 20 mismatch samples                         at least 3 MHz      3.10 MHz                     slow_cold            extracted core                openloop
-Phase margin                                                      at least 45 deg     54.2 deg                     fast_hot             extracted core                openloop
-Phase margin, 20 mismatch samples                                 at least 45 deg     53.3 deg                     fast_hot             extracted core                openloop
-Input noise at 1 MHz                                              at most 70 nV/rtHz  24.0 nV/rtHz                 fast_hot             extracted core                noise
-Input noise at 1 MHz, the design's aim (own row)                  at most 30 nV/rtHz  24.0 nV/rtHz                 fast_hot             extracted core                noise
+DC open-loop gain                                                 at least 60 dB      65.6 dB                      fast_hot             extracted core                openloop
+Unity-gain bandwidth into 33 pF                                   at least 3 MHz      3.44 MHz                     slow_cold            extracted core                openloop
+Unity-gain bandwidth, 20 mismatch samples                         at least 3 MHz      3.31 MHz                     slow_cold            extracted core                openloop
+Phase margin                                                      at least 45 deg     54.5 deg                     fast_hot             extracted core                openloop
+Phase margin, 20 mismatch samples                                 at least 45 deg     53.8 deg                     fast_hot             extracted core                openloop
+Input noise at 1 MHz                                              at most 70 nV/rtHz  24.8 nV/rtHz                 fast_hot             extracted core                noise
+Input noise at 1 MHz, the design's aim (own row)                  at most 30 nV/rtHz  24.8 nV/rtHz                 fast_hot             extracted core                noise
 Offset sigma, 30 mismatch samples                                 at most 4 mV        2.65 mV                      slow_cold            extracted core                offset
-Wake-up to 1% as a follower                                       at most 20 us       10.5 us                      slow_cold            extracted core                wake
-Power-up to 1%, 1 us and 100 us ramps                             at most 20 us       11.0 us                      slow_cold            extracted core                powerup
-Reference start-up to 1%                                          at most 20 us       10.1 us                      slow_cold            extracted core                powerup
-Power-down current at 0.95 V, ff, 85 C                            at most 0.5 uA      0.20 uA                      fast_hot             extracted core                pd
-Quiescent power at 0.8 V, tt, 27 C                                at most 130 uW      125.8 uW                     tt                   extracted core                power
-DC PSRR+ (stretch)                                                at least 30 dB      67.6 dB                      fast_hot             extracted core                psrr
-Model's input noise at 1 MHz against .noise                       at most 15%         9.3%                         slow_cold            model against extracted core  model
-THD on the model, inverting at -1, 400 mVpp at 100 kHz (stretch)  at most 0.3%        0.078%                       slow_cold            model                         model
-Model THD over the transistors' THD (own row)                     0.67 to 1.5         0.88                         slow_cold            model against extracted core  model
-Common-mode step of 0.2 V up to 1% (own row)                      at most 20 us       15.7 us                      slow_cold            extracted core                cmstep
-CMRR at DC (own row)                                              at least 60 dB      67.7 dB                      fast_hot             extracted core                cmrr
-CMRR at 10 kHz (own row)                                          at least 55 dB      63.8 dB                      slow_cold            extracted core                cmrr
-CMRR at 100 kHz (own row)                                         at least 26 dB      33.2 dB                      fast_hot             extracted core                cmrr
-PSRR+ at 10 kHz (own row)                                         at least 55 dB      64.4 dB                      fast_hot             extracted core                psrr
-PSRR+ at 100 kHz (own row)                                        at least 26 dB      31.5 dB                      fast_hot             extracted core                psrr
-Pair-current loop, phase margin (own row)                         at least 60 deg     73.7 deg                     tt                   extracted core                cmloop
-Pair-current loop, phase margin, 20 samples (own row)             at least 60 deg     73.4 deg                     tt                   extracted core                cmloop
-Pair-current loop, gain margin (own row)                          at least 10 dB      15.2 dB                      slow_cold            extracted core                cmloop
-Pair-current loop, gain margin, 20 samples (own row)              at least 10 dB      14.9 dB                      slow_cold            extracted core                cmloop
-Common-mode step of 0.2 V back down (own row, not met)            at most 20 us       36.1 us                      slow_cold            extracted core                cmstep_down
-Input well forward bias during the steps (own row, not met)       at most 400 mV      779 mV                       tt                   extracted core                cmstep
-Output's fall after pd falls (own row, not met)                   at most 50 mV       61.7 mV                      slow_cold            extracted core                wake
-Inn well forward bias during the wake-up (own row, not met)       at most 400 mV      461 mV                       tt                   extracted core                wake
+Wake-up to 1% as a follower                                       at most 20 us       11.5 us                      slow_cold            extracted core                wake
+Power-up to 1%, 1 us and 100 us ramps                             at most 20 us       10.7 us                      slow_cold            extracted core                powerup
+Reference start-up to 1%                                          at most 20 us       10.8 us                      tt                   extracted core                powerup
+Power-down current at 0.95 V, ff, 85 C                            at most 0.5 uA      0.21 uA                      fast_hot             extracted core                pd
+Quiescent power at 0.8 V, tt, 27 C                                at most 130 uW      125.4 uW                     tt                   extracted core                power
+DC PSRR+ (stretch)                                                at least 30 dB      67.9 dB                      tt                   extracted core                psrr
+Model's input noise at 1 MHz against .noise                       at most 15%         12.8%                        slow_cold            model against extracted core  model
+THD on the model, inverting at -1, 400 mVpp at 100 kHz (stretch)  at most 0.3%        0.075%                       slow_cold            model                         model
+Model THD over the transistors' THD (own row)                     0.67 to 1.5         0.85                         fast_hot             model against extracted core  model
+Common-mode step of 0.2 V up to 1% (own row)                      at most 20 us       16.3 us                      slow_cold            extracted core                cmstep
+CMRR at DC (own row)                                              at least 60 dB      69.4 dB                      fast_hot             extracted core                cmrr
+CMRR at 10 kHz (own row)                                          at least 55 dB      64.4 dB                      slow_cold            extracted core                cmrr
+CMRR at 100 kHz (own row)                                         at least 26 dB      34.1 dB                      fast_hot             extracted core                cmrr
+PSRR+ at 10 kHz (own row)                                         at least 55 dB      63.2 dB                      fast_hot             extracted core                psrr
+PSRR+ at 100 kHz (own row)                                        at least 26 dB      31.7 dB                      fast_hot             extracted core                psrr
+Pair-current loop, phase margin (own row)                         at least 60 deg     73.9 deg                     tt                   extracted core                cmloop
+Pair-current loop, phase margin, 20 samples (own row)             at least 60 deg     73.6 deg                     tt                   extracted core                cmloop
+Pair-current loop, gain margin (own row)                          at least 10 dB      15.4 dB                      slow_cold            extracted core                cmloop
+Pair-current loop, gain margin, 20 samples (own row)              at least 10 dB      15.0 dB                      slow_cold            extracted core                cmloop
+Common-mode step of 0.2 V back down (own row, not met)            at most 20 us       36.2 us                      slow_cold            extracted core                cmstep_down
+Input well forward bias during the steps (own row, not met)       at most 400 mV      780 mV                       tt                   extracted core                cmstep
+Output's fall after pd falls (own row, not met)                   at most 50 mV       53.2 mV                      slow_cold            extracted core                wake
+Inn well forward bias during the wake-up (own row, not met)       at most 400 mV      468 mV                       slow_cold            extracted core                wake
 Power-up to 1%, 300 us and 1 ms ramps (own row)                   at most 20 us       0 us (inside 1% at the end)  every corner         extracted core                powerup
 Supply level that releases the gates (own row)                    0.6 to 0.72 V       0.620 V                      fast_hot             extracted core                level
 Supply level, 20 mismatch samples at tt (own row)                 0.6 to 0.72 V       0.612 V                      tt                   extracted core                level
 Gates released at slow_hot, 40 samples (own rows)                 every sample        40 of 40                     slow_hot             extracted core                release
 Supply level at slow_hot, 40 samples (own row)                    at most 0.73 V      0.713 V                      slow_hot             extracted core                level
 The same level, mean plus three sigma (own row)                   at most 0.73 V      0.722 V                      slow_hot             extracted core                level
-Unity-gain bandwidth, 40 samples (own row, not met)               at least 3 MHz      2.882 MHz                    slow_hot             extracted core                openloop
-Phase margin, 40 samples (own row)                                at least 45 deg     61.9 deg                     slow_hot             extracted core                openloop
+Unity-gain bandwidth, 40 samples (own row)                        at least 3 MHz      3.058 MHz                    slow_hot             extracted core                openloop
+Phase margin, 40 samples (own row)                                at least 45 deg     62.4 deg                     slow_hot             extracted core                openloop
 ``ready`` high at the loop's operating point (own row)            every sample        80 of 80                     slow_hot, slow_cold  extracted core                openloop
-Gain margin (own row)                                             at least 10 dB      10.81 dB                     fast_hot             extracted core                openloop
-Gain margin, 20 mismatch samples (own row)                        at least 10 dB      10.27 dB                     fast_hot             extracted core                openloop
-Overshoot of a 10 mV follower step (own row)                      at most 25%         21.8%                        fast_hot             extracted core                step
-THD on the transistors, as the model's row                        none                0.088%                       slow_cold            extracted core                model
-Systematic offset                                                 none                0.44 mV                      fast_hot             extracted core                model
+Gain margin (own row)                                             at least 10 dB      10.83 dB                     fast_hot             extracted core                openloop
+Gain margin, 20 mismatch samples (own row)                        at least 10 dB      10.31 dB                     fast_hot             extracted core                openloop
+Overshoot of a 10 mV follower step (own row)                      at most 25%         22.0%                        fast_hot             extracted core                step
+THD on the transistors, as the model's row                        none                0.087%                       slow_cold            extracted core                model
+Systematic offset                                                 none                0.37 mV                      fast_hot             extracted core                model
 Output swing into 33 pF, gain within 1%                           none                VDD-0.088 V to 0.076 V       fast_hot             extracted core                swing
 Output swing into 10 kOhm to VDD/2                                none                VDD-0.095 V to 0.105 V       fast_hot             extracted core                swing
 Input range with loop gain of at least 60 dB                      none                VDD-0.658 V to VDD-0.166 V   fast_hot             extracted core                cmrange
@@ -138,53 +139,50 @@ Figures by corner
 -----------------
 
 From the extracted core in ``signoff sim signoff/zinda.toml`` runs of every bench at the three
-corners on the design with the stability change (the same decks, netlists and seeds as ``signoff run
-signoff/zinda.toml``), or from the model where the row says so. The new devices of the stability
-change and of the soft start shift signoff's mismatch draws of every later device, so the offset
-sigma moved by its sampling spread (3.37 to 2.65 mV at slow_cold) with no change at DC.
-The rows of the supply level, the wake-up, the power-up, the power-down current and the quiescent
-power are from runs of those benches with the resized supply level replica, which keeps the bias
-block's count and order of devices and so every later mismatch draw.
+corners on the design with the output stage change for the slow corners (the same decks, netlists
+and seeds as ``signoff run signoff/zinda.toml``), or from the model where the row says so. That
+change keeps the count and order of devices, so the mismatch draws are those of the design before
+it.
 
 =========================================  =====  =========  ========  =======
 Figure                                     tt     slow_cold  fast_hot  Unit
 =========================================  =====  =========  ========  =======
-Gain error at -1, 100 kHz                  0.14   0.10       0.37      %
-DC open-loop gain                          67.0   67.2       66.9      dB
-Unity-gain bandwidth                       3.81   3.22       4.71      MHz
-Phase margin                               61.8   67.4       54.2      deg
-Gain margin                                11.91  12.25      10.81     dB
-Input noise at 10 kHz                      297    263        320       nV/rtHz
-Input noise at 100 kHz                     59.2   45.0       79.9      nV/rtHz
-Input noise at 1 MHz                       23.3   22.1       24.0      nV/rtHz
+Gain error at -1, 100 kHz                  0.14   0.09       0.37      %
+DC open-loop gain                          65.9   66.5       65.6      dB
+Unity-gain bandwidth                       4.04   3.44       4.95      MHz
+Phase margin                               61.9   67.4       54.5      deg
+Gain margin                                11.83  12.23      10.83     dB
+Input noise at 10 kHz                      296    263        320       nV/rtHz
+Input noise at 100 kHz                     59.0   44.9       79.7      nV/rtHz
+Input noise at 1 MHz                       24.1   23.0       24.8      nV/rtHz
 Offset sigma, 30 samples                   2.38   2.65       2.05      mV
-Wake-up to 1%                              5.46   10.5       7.48      us
-Output's fall after pd falls               43.4   61.7       30.2      mV
-Power-up to 1%, worst of 1 us and 100 us   5.72   11.0       9.44      us
+Wake-up to 1%                              6.92   11.5       7.48      us
+Output's fall after pd falls               36.8   53.2       24.7      mV
+Power-up to 1%, worst of 1 us and 100 us   6.26   10.7       9.46      us
 Supply level that releases the gates       0.633  0.649      0.620     V
-DC PSRR+                                   68.4   73.3       67.6      dB
-PSRR+ at 10 kHz                            70.2   67.8       64.4      dB
-PSRR+ at 100 kHz                           32.6   32.3       31.5      dB
-CMRR at DC                                 72.5   80.0       67.7      dB
-CMRR at 10 kHz                             66.4   63.8       67.2      dB
-CMRR at 100 kHz                            34.6   34.5       33.2      dB
-Pair-current loop crossover                428    381        324       kHz
-Pair-current loop phase margin             73.7   74.5       77.0      deg
-Pair-current loop gain margin              15.4   15.2       18.8      dB
+DC PSRR+                                   67.9   70.3       70.2      dB
+PSRR+ at 10 kHz                            68.8   67.0       63.2      dB
+PSRR+ at 100 kHz                           32.5   32.0       31.7      dB
+CMRR at DC                                 72.2   76.8       69.4      dB
+CMRR at 10 kHz                             66.9   64.4       67.6      dB
+CMRR at 100 kHz                            35.4   35.3       34.1      dB
+Pair-current loop crossover                423    378        319       kHz
+Pair-current loop phase margin             73.9   74.7       76.9      deg
+Pair-current loop gain margin              15.5   15.4       19.0      dB
 ``vcmc`` at rest from the bias line        -13    -96        42        mV
-Common-mode step of 0.2 V up to 1%         5.91   15.7       1.31      us
-Common-mode step of 0.2 V back down to 1%  21.3   36.1       9.42      us
-Overshoot of a 10 mV follower step         15.4   11.9       21.8      %
-Model's noise error at 1 MHz               6.3    9.3        1.9       %
-THD at -1, 400 mVpp, 100 kHz, model        0.048  0.078      0.023     %
-THD at -1, 400 mVpp, 100 kHz, transistors  0.051  0.088      0.025     %
+Common-mode step of 0.2 V up to 1%         6.28   16.3       1.27      us
+Common-mode step of 0.2 V back down to 1%  21.4   36.2       9.63      us
+Overshoot of a 10 mV follower step         13.4   10.5       22.0      %
+Model's noise error at 1 MHz               9.5    12.8       5.1       %
+THD at -1, 400 mVpp, 100 kHz, model        0.048  0.075      0.028     %
+THD at -1, 400 mVpp, 100 kHz, transistors  0.052  0.087      0.033     %
 =========================================  =====  =========  ========  =======
 
 Known limitations
 -----------------
 
-- A common-mode step of 0.2 V up is held by the pair-current loop and settles within 15.7 us
-  (slow_cold). The step back down settles in 9.4 us at fast_hot but in 21.3 us at tt and 36.1 us
+- A common-mode step of 0.2 V up is held by the pair-current loop and settles within 16.3 us
+  (slow_cold). The step back down settles in 9.6 us at fast_hot but in 21.4 us at tt and 36.2 us
   at slow_cold: the pair's current surges before the loop acts, the output falls to vss within
   0.1 us, and the output's excursion leaves the gates apart. During that step the inn well is
   forward-biased 0.75 to 0.78 V. The own rows ``cm_step_down`` and ``well_forward`` are not met.
@@ -195,20 +193,21 @@ Known limitations
 - The input noise is 23.3 nV/rtHz at 1 MHz at tt and about 59 nV/rtHz at 100 kHz, but it rises
   below the loop's Rk corner near 14 kHz, to about 300 nV/rtHz at 10 kHz, where Rk's thermal noise
   reaches the gates through Ccm (``doc/noise.png``).
-- After pd falls, the output first falls below its power-down level by 43.4 mV (tt), 61.7 mV
-  (slow_cold) and 30.2 mV (fast_hot) before it rises to its final value, and the inn well of a
-  follower is forward-biased by up to 461 mV (tt). The output stage's sink now opens on a ramp after
+- After pd falls, the output first falls below its power-down level by 36.8 mV (tt), 53.2 mV
+  (slow_cold) and 24.7 mV (fast_hot) before it rises to its final value, and the inn well of a
+  follower is forward-biased by up to 468 mV (slow_cold). The output stage's sink now opens on a ramp after
   its source, and what remains is stage 2's wake-up coupled through the Miller capacitors and the
   feedforward capacitor. The own rows ``wake_dip`` and ``wake_well_forward`` are not met. Before pd
-  falls the well already sits 418 mV forward at tt on the output's power-down leakage.
+  falls the well already sits 425 mV forward at tt on the output's power-down leakage.
 - A 200 mV follower step up slews at 0.054 V/us at slow_cold (0.156 V/us at tt) and ends 5.2 mV
   short of its final value after 18 us at slow_cold. A 200 mV step down settles only at fast_hot
-  (10.9 us). The figures of every corner are in ``datasheet/results.md``.
+  (10.9 us). The figures of every corner are in ``datasheet/results.md``. These runs predate the
+  output stage change for the slow corners.
 - The unity-gain frequency spreads 1.5 times from ss with the slow passives to ff with the fast
-  ones, because gm_eff follows the reference's rppd and Cc1 the MIM corner. At ss, 0.75 V it misses
-  3 MHz in 3 of 40 mismatch samples at 85 C (2.882 MHz) and in 1 of 40 at -20 C (2.908 MHz), and the
-  own row ``spread_ugbw`` is not met. At fast_hot the gain margin (10.27 dB worst sample) and the
-  step overshoot (21.8%) leave no room for more bandwidth.
+  ones, because gm_eff follows the reference's rppd and Cc1 the MIM corner. At ss, 0.75 V its worst
+  of 40 mismatch samples is 3.058 MHz at 85 C and 3.092 MHz at -20 C, 2 and 3 percent above 3 MHz,
+  while fast_hot keeps 10.31 dB of gain margin in its worst sample and a step overshoot of 22.0%.
+  At ff, 0.75 V, 85 C with the fast passives the overshoot is 25.7%, over the own row's 25%.
 
 Curves
 ------
@@ -242,10 +241,10 @@ Pair current, each (uA)         6.10       4.66       8.41
 gm / gmb of M1 (uS)             120 / 28   112 / 24   134 / 35
 gm of M3 (uS)                   77.1       74.6       79.9
 Stage-2 current, each (uA)      12.4       9.0        18.1
-Output quiescent current (uA)   108        94         134
-gmP + gmN of the output (mS)    3.34       3.43       3.39
-Floating gates above vqfg (mV)  0.32       0.31       0.31
-MNO's gate below vrn (mV)       0.58       0.54       0.38
+Output quiescent current (uA)   107        82         147
+gmP + gmN of the output (mS)    3.71       3.53       4.04
+Floating gates above vqfg (mV)  0.45       0.41       0.39
+MNO's gate below vrn (mV)       0.54       0.56       0.18
 ==============================  =========  =========  ==========
 
 Drawn cells

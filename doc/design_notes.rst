@@ -1174,49 +1174,91 @@ Tried on the openloop and step decks, nominal, core extracted, and not kept:
 - The last attempt with the ``vrn`` replica as two 1 um fingers: the narrow fingers need more Vgs,
   and the quiescent power at tt read 137 uW against 130 uW.
 
-The last attempt, run in full and not kept, changed zinda_output and the bias block's replica line:
+An attempt on 0c27c51, run in full and reverted in d25ba7f, changed zinda_output and the bias
+block's replica line:
 
-- MNO 120 um in 16 fingers of 7.5 um and the replica XMVN 2.1 um, so MNO carries its current at
-  half the density, with more gm per uA (126.0 uW at tt). Alone, with the footers doubled too, it
-  lowered the overshoot at fast_hot by 2.1 points and raised the phase margin by 2.3 deg.
-- Cc2 of 3.5 pF (4.7 pF now), which lifts the unity-gain frequency at every corner.
-- Cff of 6.5 pF (2 pF now), with 340 fF of plate load on gn, which returned the gain margin and the
-  overshoot at fast_hot.
+- MNO 120 um in 16 fingers of 7.5 um and the replica XMVN 2.1 um, so MNO carries about the same
+  current on twice the width, with more gm per uA. Alone, with the footers doubled too, it lowered
+  the overshoot at fast_hot by 2.1 points and raised the phase margin by 2.3 deg.
+- Cc2 of 3.5 pF (4.7 pF before), which lifts the unity-gain frequency at every corner.
+- Cff of 6.5 pF (2 pF before), with 340 fF of plate load on gn, which returned the gain margin and
+  the overshoot at fast_hot.
 
-It keeps the count and order of devices, so signoff's mismatch draws are those of the design.
-Figures with the core extracted, from ``signoff sim signoff/zinda_spread.toml openloop --samples
-40``, ``signoff sim signoff/zinda.toml openloop --samples 20`` and the openloop, step, wake, pd,
-power and cmstep_down decks at the three corners, on 0c27c51 for the attempt and a0aa85e for the
-design:
+It met the loop's rows (3.053 MHz worst of 40 samples at slow_hot), but ``signoff run
+signoff/zinda.toml`` failed the power-up at slow_cold after the 1 us ramp: the follower ended
+4.8 mV below its operating point (0.4454 against 0.4502 V), outside the 1% band, to the end of the
+record.
+
+Cause of the power-up miss. A copy of the powerup deck that records the inner nodes, run on the
+attempt's cells at slow_cold (``signoff sim`` in a working configuration, not committed), shows
+it. While the gates are tied the follower does not regulate: MNO's footer opens on its soft start,
+x2 sits at vdd, o1 drifts through Cc1 until stage 2 turns MPO on, and the output jumps by up to
+0.15 V and back, at 6 us and again near 10 us after the ramp. Each fall of o1 pulls gn down
+through Cff, and gn is tied to ``vrn``, which only Iref (0.75 uA) lifts back. With 6.5 pF on gn,
+``vrn`` fell to 0.10 V 10 us after the ramp, and gn was still 20 mV low (0.315 against 0.335 V) when
+``ready`` released the ties 12.9 us after the ramp. The follower was then 3 mV from its final value,
+and the floating gates kept that error: they ended 1.13 mV apart, which the bulk-driven pair turns
+into the 4.8 mV at the output. With Cff at 2 pF the same kick is a third as large, and ``vrn`` had
+recovered before ``ready``.
+
+The mend keeps the attempt and acts at that cause: the replica line that ``vrn`` comes from
+carries 1.5 Iref (XMVP 24 um in 12 fingers), with XMVN 2.9 um, whose width sets MNO to about
+106 uA at tt as before, and its footer XMVF scaled to 1.5 um. Runs of the same deck:
+
+- Twice Iref (XMVP 32 um, XMVN 4.2 um in two fingers) ended 0.05 mV from the operating point at
+  slow_cold, but the wake from the high power-down level at slow_hot (0.72 V) dipped 82.4 mV
+  against 71.0 mV, because gn came back sooner after the same kick through Cff.
+- 1.5 Iref ended 1.1 mV from it at slow_cold, within 1.3 mV at the twelve crossings below, and
+  dipped 72.7 mV at slow_hot.
+- A timer capacitor of 6.5 pF instead, on the attempt's replica, released the ties 2.6 us later
+  and still ended 1.2 mV off. It was not kept, because it does not act at the cause and lengthens
+  every wake-up.
+
+The power-down state's operating point of the wake deck. With the mend the wake deck at slow_cold
+started the output from 0.661 V instead of 0.335 V and printed a dip of 75.3 mV. In power-down the
+output floats on junction and channel leakages at -20 C, and with the default abstol of 1 pA and
+gmin of 1 pS Newton stopped at either level as the sizes changed. On the mended cells the deck as it
+was and a copy with abstol alone at 1 fA gave 0.661 V, and a copy with both at 1 fA gave 0.335 V.
+The wake deck now solves with abstol and gmin at 1 fA. On a0aa85e it gives the same figures as
+before at tt, slow_cold and fast_hot (43.4, 61.7 and 30.2 mV; 461, 458 and 405 mV) and the same
+wake-up times.
+
+Figures with the core extracted. For the mend, from ``signoff sim`` runs in a working
+configuration (not committed) whose cells are those of this change: the spread configuration's
+openloop deck with 40 samples, the main configuration's openloop deck with 20 samples, and every
+bench of the main configuration at the three corners without samples. For the design, the same
+decks on a0aa85e (``signoff run signoff/zinda.toml`` and the runs above):
 
 ===================================  ======================  ======================
-Figure                               Design                  Attempt
+Figure                               Design (a0aa85e)        Mend
 ===================================  ======================  ======================
-UGBW, slow_hot (MHz)                 3.086                   3.278
-UGBW, slow_hot, 40 samples (MHz)     2.882 worst, sd 0.086   3.053 worst, sd 0.093
-UGBW, slow_cold (MHz)                3.222                   3.426
-UGBW, slow_cold, 40 samples (MHz)    2.908 worst, sd 0.137   3.077 worst, sd 0.150
-UGBW, tt and fast_hot (MHz)          3.81, 4.71              4.03, 4.96
-Gain margin, fast_hot (dB)           10.81                   10.80
-Gain margin, fast_hot, 20 samples    10.27                   10.30
-Phase margin, fast_hot (deg)         54.2                    54.2
-Step overshoot, tt, fast_hot (%)     15.4, 21.8              13.4, 22.5
-Wake-up dip (mV)                     43.4, 61.7, 30.2        36.9, 53.4, 24.2
-Inn well forward at wake-up (mV)     461, 458, 405           462, 468, 417
-Wake-up time, slow_cold (us)         10.5                    12.8
+UGBW, slow_hot (MHz)                 3.086                   3.282
+UGBW, slow_hot, 40 samples (MHz)     2.882 worst, sd 0.086   3.058 worst, sd 0.092
+UGBW, slow_cold (MHz)                3.222                   3.443
+UGBW, slow_cold, 40 samples (MHz)    2.908 worst, sd 0.137   3.092 worst, sd 0.149
+UGBW, tt and fast_hot (MHz)          3.81, 4.71              4.04, 4.95
+Gain margin, fast_hot (dB)           10.81                   10.83
+Gain margin, fast_hot, 20 samples    10.27                   10.31
+Phase margin, fast_hot (deg)         54.2                    54.5
+Step overshoot, tt, fast_hot (%)     15.4, 21.8              13.4, 22.0
+Power-up, 1 us ramp, slow_cold (us)  11.0                    10.7
+Wake-up dip (mV)                     43.4, 61.7, 30.2        36.8, 53.2, 24.7
+Inn well forward at wake-up (mV)     461, 458, 405           461, 468, 415
+Wake-up time, slow_cold (us)         10.5                    11.5
 Step down, cmstep_down (us)          21.3, 36.1, 9.4         21.4, 36.2, 9.6
+Input noise at 1 MHz (nV/rtHz)       23.3, 22.1, 24.0        24.1, 23.0, 24.8
+Model's noise error (%)              6.3, 9.3, 1.9           9.5, 12.8, 5.1
 Power-down current, fast_hot (uA)    0.202                   0.213
-Quiescent power, tt (uW)             125.8                   126.0
+Quiescent power, tt (uW)             125.8                   125.4
 ===================================  ======================  ======================
 
-Three figures are at tt, slow_cold and fast_hot in turn. Over the twelve crossings above, nominal,
-the attempt gave 3.28 (ss, 0.75 V, 85 C) to 4.96 MHz, a gain margin of 10.80 dB or more and a phase
-margin of 51.9 deg or more. ``signoff run signoff/zinda.toml`` on 0c27c51 then failed the power-up
-at slow_cold after the 1 us ramp. The follower settles 15 us after the ramp, but 4.8 mV below its
-operating point (0.4454 against 0.4502 V), outside the 1% band, and stays there to the end of the
-record. The same bench with Cff back at 2 pF, every other change kept, ended 0.4 mV from it, and
-the design ends 0.3 mV from it. We expect the cause on gn, whose DC returns only through the 10 MOhm
-gate resistor while 6.5 pF couples o1's power-up excursion onto it, but this was not simulated
-further. The attempt was reverted, and the row stays open. A Cff of 4 to 5 pF, or a faster return
-of gn, would be the next run, and with it the power-up and wake benches at every corner before the
-loop's figures.
+Three figures are at tt, slow_cold and fast_hot in turn; the wake figures of both columns are from
+the wake deck with its new tolerances. Over 40 samples every phase margin is 62.4 deg or more and
+every operating point has ``ready`` high. The listed misses moved by 2.3% or less where they rose.
+
+Over the twelve crossings of 0.75 and 0.95 V, -20 and 85 C and tt (typical passives), ss (wcs) and
+ff (bcs), nominal, the mend gave 3.28 (ss, 0.75 V, 85 C) to 4.95 MHz, a phase margin of 52.1 deg or
+more, a gain margin of 10.83 dB or more and power-up within 14.6 us of a 1 us ramp. The step's
+overshoot at ff, 0.75 V, 85 C with bcs passives is 25.7%, against 25.0% on a0aa85e: the own row
+``step_overshoot`` misses there on both, by 0.03 points before and 0.7 points now, and that crossing
+is listed in ``signoff/pending``. Every other crossing gives 22.0% (fast_hot) or less.

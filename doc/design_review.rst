@@ -85,8 +85,8 @@ Findings on the plan
    * - UGBW in mismatch at ss, 0.75 V
      - 2.88 MHz worst sample at 85 C, 2.91 at -20 C.
      - major
-     - Open. Nine compensation and output-stage changes run, none kept.
-     - zinda_spread openloop, 40 samples: ``spread_ugbw`` pending.
+     - MNO twice as wide, Cc2 3.5 pF, Cff 6.5 pF, ``vrn`` at 1.5 Iref.
+     - zinda_spread openloop, 40 samples: 3.058 MHz worst.
 
 Cases from the second review
 ----------------------------

@@ -30,7 +30,7 @@ gate. At DC its output returns to the bias line through a resistor whose current
 replica.
 
 CR2 (0.9 pF) lets `ncm` follow o2 at MHz, so M3 mirrors M2's current into o1 as fast as M1
-sends its own and a step on the input does not reach o1 as common mode. Cff (2 pF) drives MNO's gate
+sends its own and a step on the input does not reach o1 as common mode. Cff (6.5 pF) drives MNO's gate
 from o1 above the inner loop's crossover, a feedforward around stage 2. Together they give the
 follower at least 10 dB of gain margin and at most 25% overshoot at every corner. MNO's footer opens
 on a ramp after pd falls, so the output stage does not sink before stage 2 drives x2.
@@ -64,34 +64,34 @@ bcs). Mismatch rows use signoff's fixed seeds. The worst corner is given.
 | Figure | Specification | Result | Worst at | Source | Bench |
 |---|---|---|---|---|---|
 | Gain error, inverting at -1, 400 mVpp at 100 kHz | at most 1% | 0.37% | fast_hot | extracted core | inverting |
-| DC open-loop gain | at least 60 dB | 66.9 dB | fast_hot | extracted core | openloop |
-| Unity-gain bandwidth into 33 pF | at least 3 MHz | 3.22 MHz | slow_cold | extracted core | openloop |
-| Unity-gain bandwidth, 20 mismatch samples | at least 3 MHz | 3.10 MHz | slow_cold | extracted core | openloop |
-| Phase margin | at least 45 deg | 54.2 deg | fast_hot | extracted core | openloop |
-| Phase margin, 20 mismatch samples | at least 45 deg | 53.3 deg | fast_hot | extracted core | openloop |
-| Input noise at 1 MHz | at most 70 nV/rtHz | 24.0 nV/rtHz | fast_hot | extracted core | noise |
-| Input noise at 1 MHz, the design's aim (own row) | at most 30 nV/rtHz | 24.0 nV/rtHz | fast_hot | extracted core | noise |
+| DC open-loop gain | at least 60 dB | 65.6 dB | fast_hot | extracted core | openloop |
+| Unity-gain bandwidth into 33 pF | at least 3 MHz | 3.44 MHz | slow_cold | extracted core | openloop |
+| Unity-gain bandwidth, 20 mismatch samples | at least 3 MHz | 3.31 MHz | slow_cold | extracted core | openloop |
+| Phase margin | at least 45 deg | 54.5 deg | fast_hot | extracted core | openloop |
+| Phase margin, 20 mismatch samples | at least 45 deg | 53.8 deg | fast_hot | extracted core | openloop |
+| Input noise at 1 MHz | at most 70 nV/rtHz | 24.8 nV/rtHz | fast_hot | extracted core | noise |
+| Input noise at 1 MHz, the design's aim (own row) | at most 30 nV/rtHz | 24.8 nV/rtHz | fast_hot | extracted core | noise |
 | Offset sigma, 30 mismatch samples | at most 4 mV | 2.65 mV | slow_cold | extracted core | offset |
-| Wake-up to 1% as a follower | at most 20 us | 10.5 us | slow_cold | extracted core | wake |
-| Power-up to 1%, 1 us and 100 us ramps | at most 20 us | 11.0 us | slow_cold, 1 us | extracted core | powerup |
-| Reference start-up to 1% | at most 20 us | 10.1 us | slow_cold, 1 us | extracted core | powerup |
-| Power-down current at 0.95 V, ff, 85 C | at most 0.5 uA | 0.20 uA | fast_hot | extracted core | pd |
-| Quiescent power at 0.8 V, tt | at most 130 uW | 125.8 uW | tt | extracted core | power |
-| DC PSRR+ (stretch) | at least 30 dB | 67.6 dB | fast_hot | extracted core | psrr |
-| Model noise at 1 MHz against .noise | at most 15% | 9.3% | slow_cold | model against extracted core | model |
-| THD on the model, inverting at -1, 400 mVpp at 100 kHz (stretch) | at most 0.3% | 0.078% | slow_cold | model | model |
-| Model THD over the transistors' THD (own row) | 0.67 to 1.5 | 0.88 to 0.95 | slow_cold | model against extracted core | model |
-| Common-mode step of 0.2 V up to 1% (own row) | at most 20 us | 15.7 us | slow_cold | extracted core | cmstep |
-| CMRR at DC / 10 kHz / 100 kHz (own rows) | at least 60 / 55 / 26 dB | 67.7 / 63.8 / 33.2 dB | fast_hot / slow_cold / fast_hot | extracted core | cmrr |
-| PSRR+ at 10 kHz / 100 kHz (own rows) | at least 55 / 26 dB | 64.4 / 31.5 dB | fast_hot | extracted core | psrr |
-| Pair-current loop, phase and gain margin (own rows) | at least 60 deg, 10 dB | 73.7 deg, 15.2 dB | tt, slow_cold | extracted core | cmloop |
-| Pair-current loop, 20 mismatch samples (own rows) | at least 60 deg, 10 dB | 73.4 deg, 14.9 dB | tt, slow_cold | extracted core | cmloop |
-| Common-mode step of 0.2 V back down to 1% (own row) | at most 20 us | 36.1 us (9.4 us at fast_hot) | slow_cold | extracted core | cmstep_down |
+| Wake-up to 1% as a follower | at most 20 us | 11.5 us | slow_cold | extracted core | wake |
+| Power-up to 1%, 1 us and 100 us ramps | at most 20 us | 10.7 us | slow_cold, 1 us | extracted core | powerup |
+| Reference start-up to 1% | at most 20 us | 10.8 us | tt, 1 us | extracted core | powerup |
+| Power-down current at 0.95 V, ff, 85 C | at most 0.5 uA | 0.21 uA | fast_hot | extracted core | pd |
+| Quiescent power at 0.8 V, tt | at most 130 uW | 125.4 uW | tt | extracted core | power |
+| DC PSRR+ (stretch) | at least 30 dB | 67.9 dB | tt | extracted core | psrr |
+| Model noise at 1 MHz against .noise | at most 15% | 12.8% | slow_cold | model against extracted core | model |
+| THD on the model, inverting at -1, 400 mVpp at 100 kHz (stretch) | at most 0.3% | 0.075% | slow_cold | model | model |
+| Model THD over the transistors' THD (own row) | 0.67 to 1.5 | 0.85 to 0.93 | fast_hot | model against extracted core | model |
+| Common-mode step of 0.2 V up to 1% (own row) | at most 20 us | 16.3 us | slow_cold | extracted core | cmstep |
+| CMRR at DC / 10 kHz / 100 kHz (own rows) | at least 60 / 55 / 26 dB | 69.4 / 64.4 / 34.1 dB | fast_hot / slow_cold / fast_hot | extracted core | cmrr |
+| PSRR+ at 10 kHz / 100 kHz (own rows) | at least 55 / 26 dB | 63.2 / 31.7 dB | fast_hot | extracted core | psrr |
+| Pair-current loop, phase and gain margin (own rows) | at least 60 deg, 10 dB | 73.9 deg, 15.4 dB | tt, slow_cold | extracted core | cmloop |
+| Pair-current loop, 20 mismatch samples (own rows) | at least 60 deg, 10 dB | 73.6 deg, 15.0 dB | tt, slow_cold | extracted core | cmloop |
+| Common-mode step of 0.2 V back down to 1% (own row) | at most 20 us | 36.2 us (9.6 us at fast_hot) | slow_cold | extracted core | cmstep_down |
 | Forward bias of an input well during the steps (own row) | at most 400 mV | 780 mV | tt | extracted core | cmstep |
 | Power-up to 1%, 300 us and 1 ms ramps (own row) | at most 20 us | inside 1% at the ramp's end | every corner | extracted core | powerup |
 | Supply level that releases the gates (own rows) | 0.6 to 0.72 V | 0.620 to 0.649 V, samples 0.612 to 0.654 V | fast_hot, slow_cold; tt samples | extracted core | level |
-| Gain margin (own rows) | at least 10 dB | 10.81 dB, 10.27 dB worst sample | fast_hot | extracted core | openloop |
-| Overshoot of a 10 mV follower step (own row) | at most 25% | 21.8% | fast_hot | extracted core | step |
+| Gain margin (own rows) | at least 10 dB | 10.83 dB, 10.31 dB worst sample | fast_hot | extracted core | openloop |
+| Overshoot of a 10 mV follower step (own row) | at most 25% | 22.0% | fast_hot | extracted core | step |
 
 A second models configuration, `signoff/zinda_spread.toml`, runs the same core at slow_hot (ss,
 0.75 V, 85 C, passives wcs), the crossing where the supply level that releases the gates is
@@ -104,8 +104,8 @@ and seeds of `signoff run`:
 | `ready` and the gates released 50 us after a 1 us ramp (own rows) | every sample | 40 of 40 | extracted core | release |
 | Supply level that releases the gates (own row) | at most 0.73 V | 0.669 to 0.713 V | extracted core | level |
 | The same level, mean plus three sigma (own row) | at most 0.73 V | 0.722 V | extracted core | level |
-| Unity-gain bandwidth into 33 pF, slow_hot and slow_cold (own row, not met) | at least 3 MHz, every sample | 2.882 MHz (slow_hot), 2.908 MHz (slow_cold) | extracted core | openloop |
-| Phase margin, the same samples (own row) | at least 45 deg, every sample | 61.9 deg (slow_hot) | extracted core | openloop |
+| Unity-gain bandwidth into 33 pF, slow_hot and slow_cold (own row) | at least 3 MHz, every sample | 3.058 MHz (slow_hot), 3.092 MHz (slow_cold) | extracted core | openloop |
+| Phase margin, the same samples (own row) | at least 45 deg, every sample | 62.4 deg (slow_hot) | extracted core | openloop |
 | `ready` high at the loop bench's operating point (own row) | every sample | 80 of 80 | extracted core | openloop |
 
 The drawn cells pass the kit's KLayout DRC, netgen LVS and their locked rows in their own
@@ -113,10 +113,10 @@ configurations (`signoff/zinda_ref.toml`, `signoff/zinda_input.toml`), Magic's D
 drc-magic`) and our own measurement of LU.b and the wide-metal spacings (`make rules`).
 
 Not met, and listed in `signoff/pending` with their figures: the step back down at tt and slow_cold
-and the forward bias of the input well that it causes, the output's fall after pd falls (61.7 mV at
-slow_cold against 50 mV) and the inn well's forward bias during the wake-up (461 mV at tt against
-400 mV), and the unity-gain frequency over 40 mismatch samples at slow_hot and
-slow_cold (2.882 MHz worst against 3 MHz).
+and the forward bias of the input well that it causes, the output's fall after pd falls (53.2 mV at
+slow_cold against 50 mV), the inn well's forward bias during the wake-up (468 mV at slow_cold against
+400 mV), and the step's overshoot at ff, 0.75 V, 85 C with the fast passives (25.7% against 25%), a
+crossing that no configuration runs.
 The four leaf cells not yet drawn (`zinda_bias`, `zinda_stage2`, `zinda_output`, `zinda_cmloop`) and
 the whole macro's top cell, LEF and symbol are listed there too, and the next lock's limits files
 for the four cells sit unchanged in `signoff/`.
