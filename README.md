@@ -29,11 +29,13 @@ common-mode step leaves no difference between the gates. The loop carries no DC 
 gate. At DC its output returns to the bias line through a resistor whose current trims the pair's
 replica.
 
-CR2 (0.9 pF) lets `ncm` follow o2 at MHz, so M3 mirrors M2's current into o1 as fast as M1
-sends its own and a step on the input does not reach o1 as common mode. Cff (6.5 pF) drives MNO's gate
-from o1 above the inner loop's crossover, a feedforward around stage 2. Together they give the
-follower at least 10 dB of gain margin and at most 25% overshoot at every corner. MNO's footer opens
-on a ramp after pd falls, so the output stage does not sink before stage 2 drives x2.
+CR2 (0.9 pF) lets `ncm` follow o2 at MHz, so M3 mirrors M2's current into o1 as fast as M1 sends its
+own and a step on the input does not reach o1 as common mode. Cff (6.5 pF) drives MNO's gate from o1
+above the inner loop's crossover, a feedforward around stage 2. Together they give the follower at
+least 10 dB of gain margin and at most 25% overshoot at the three corners and at the twelve
+crossings of supply, temperature and process with its passives in the design notes, except an
+overshoot of 25.7% at ff, 0.75 V, 85 C with the fast passives. MNO's footer opens on a ramp after pd
+falls, so the output stage does not sink before stage 2 drives x2.
 
 The six blocks are hand-written ngspice subcircuits in `cells/`, and `cells/zinda.spice` only wires
 them. A Python model (`zinda/model.py`) holds the open-loop transfer function, offset, noise and the
