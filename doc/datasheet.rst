@@ -57,12 +57,9 @@ Each figure is given at its worst corner. The sources are:
 The runs are ``signoff sim signoff/zinda.toml BENCH --corner CORNER`` for the rows of the
 specification and the own rows, ``signoff sim signoff/zinda_spread.toml BENCH`` for those at
 slow_hot, and ``signoff sim datasheet/datasheet.toml BENCH --corner CORNER``
-(``make datasheet``) for the figures without a limit. Mismatch rows use signoff's fixed seeds. The
-figures without a limit have not been run again since the output stage change that lifts the
-unity-gain frequency at the slow corners (MNO twice as wide, Cc2 3.5 pF, Cff 6.5 pF and ``vrn`` at
-1.5 Iref). The figures of slew and settling are from the design with the stability change. The
-other figures without a limit (output swing, input range, input bias current and PSRR+ at 1 MHz)
-were made before the noise change, so they describe the loop with Rk of 50 kOhm.
+(``make datasheet``) for the figures without a limit. Mismatch rows use signoff's fixed seeds. Every
+figure is from the design with the output stage change that lifts the unity-gain frequency at the
+slow corners (MNO twice as wide, Cc2 3.5 pF, Cff 6.5 pF and ``vrn`` at 1.5 Iref).
 
 ================================================================  ==================  ===========================  ===================  ============================  ================
 Figure                                                            Limit               Worst                        At                   Source                        Bench
@@ -113,17 +110,17 @@ Gain margin, 20 mismatch samples (own row)                        at least 10 dB
 Overshoot of a 10 mV follower step (own row)                      at most 25%         22.0%                        fast_hot             extracted core                step
 THD on the transistors, as the model's row                        none                0.087%                       slow_cold            extracted core                model
 Systematic offset                                                 none                0.37 mV                      fast_hot             extracted core                model
-Output swing into 33 pF, gain within 1%                           none                VDD-0.088 V to 0.076 V       fast_hot             extracted core                swing
-Output swing into 10 kOhm to VDD/2                                none                VDD-0.095 V to 0.105 V       fast_hot             extracted core                swing
-Input range with loop gain of at least 60 dB                      none                VDD-0.658 V to VDD-0.166 V   fast_hot             extracted core                cmrange
-Loop gain at VDD-0.05 V                                           none                31.8 dB                      fast_hot             extracted core                cmrange
+Output swing into 33 pF, gain within 1%                           none                VDD-0.091 V to 0.067 V       fast_hot             extracted core                swing
+Output swing into 10 kOhm to VDD/2                                none                VDD-0.099 V to 0.094 V       fast_hot             extracted core                swing
+Input range with loop gain of at least 60 dB                      none                VDD-0.654 V to VDD-0.175 V   fast_hot             extracted core                cmrange
+Loop gain at VDD-0.05 V                                           none                31.2 dB                      fast_hot             extracted core                cmrange
 Input bias current, 100 kOhm sources                              none                4.4 nA out of inp            fast_hot             extracted core                input_bias
-Offset added by 100 kOhm sources                                  none                0.079 mV                     fast_hot             extracted core                input_bias
-Settling of a 10 mV follower step to 1%                           none                3.24 us                      fast_hot             extracted core                settle
-Slew rate, 200 mV follower step up                                none                0.054 V/us                   slow_cold            extracted core                slew
-Slew rate, 200 mV follower step down (the input edge's)           none                15.2 V/us                    slow_cold            extracted core                slew
+Offset added by 100 kOhm sources                                  none                0.077 mV                     fast_hot             extracted core                input_bias
+Settling of a 10 mV follower step to 1%                           none                3.13 us                      fast_hot             extracted core                settle
+Slew rate, 200 mV follower step up                                none                0.049 V/us                   slow_cold            extracted core                slew
+Slew rate, 200 mV follower step down (the input edge's)           none                17.6 V/us                    fast_hot             extracted core                slew
 Settling of a 200 mV follower step to 1%                          none                none within 18 us            slow_cold, tt        extracted core                settle
-PSRR+ at 1 MHz                                                    none                6.2 dB                       fast_hot             extracted core                psrr (datasheet)
+PSRR+ at 1 MHz                                                    none                14.8 dB                      slow_cold            extracted core                psrr (datasheet)
 ================================================================  ==================  ===========================  ===================  ============================  ================
 
 The benches of the specification's rows and the own rows are in ``signoff/zinda.toml``, and those
@@ -199,10 +196,9 @@ Known limitations
   its source, and what remains is stage 2's wake-up coupled through the Miller capacitors and the
   feedforward capacitor. The own rows ``wake_dip`` and ``wake_well_forward`` are not met. Before pd
   falls the well already sits 425 mV forward at tt on the output's power-down leakage.
-- A 200 mV follower step up slews at 0.054 V/us at slow_cold (0.156 V/us at tt) and ends 5.2 mV
+- A 200 mV follower step up slews at 0.049 V/us at slow_cold (0.135 V/us at tt) and ends 5.5 mV
   short of its final value after 18 us at slow_cold. A 200 mV step down settles only at fast_hot
-  (10.9 us). The figures of every corner are in ``datasheet/results.md``. These runs predate the
-  output stage change for the slow corners.
+  (11.4 us). The figures of every corner are in ``datasheet/results.md``.
 - The unity-gain frequency spreads 1.5 times from ss with the slow passives to ff with the fast
   ones, because gm_eff follows the reference's rppd and Cc1 the MIM corner. At ss, 0.75 V its worst
   of 40 mismatch samples is 3.058 MHz at 85 C and 3.092 MHz at -20 C, 2 and 3 percent above 3 MHz,

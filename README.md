@@ -171,8 +171,8 @@ otherwise. The design notes give the crossings' figures.
 
 `make datasheet` runs the benches of the datasheet's figures without a limit (output swing, input
 range, input bias current, slew and settling, PSRR+ against frequency) at the three corners, outside
-CI, through `datasheet/datasheet.toml`. Their results are in `datasheet/results.md`, from runs made
-before the noise change.
+CI, through `datasheet/datasheet.toml`. Their results are in `datasheet/results.md`, from runs on
+the design with the output stage change for the slow corners.
 
 `make model` runs the model bench at tt and redraws its Bode, noise and THD plots
 (`doc/model_*_tt.png`).
