@@ -185,9 +185,10 @@ Known limitations
   forward-biased 0.75 to 0.78 V. The own rows ``cm_step_down`` and ``well_forward`` are not met.
 - The supply level comparator that holds the gates tied draws 1.75 times Iref at all times
   (1.8 uA at tt), because it must also see a supply that falls below the level after ``ready``.
-- The gates' release kicks the output by about 5 mV, so the wake-up time at tt ends just after
-  ``ready`` rather than when the follower first enters the 1% band.
-- The input noise is 23.3 nV/rtHz at 1 MHz at tt and about 59 nV/rtHz at 100 kHz, but it rises
+- The gates' release kicks the output by up to 4.2 mV at tt and 11.6 mV at fast_hot in the wake
+  runs, so the wake-up time at fast_hot ends just after ``ready`` rather than when the follower
+  first enters the 1% band.
+- The input noise is 24.1 nV/rtHz at 1 MHz at tt and about 59 nV/rtHz at 100 kHz, but it rises
   below the loop's Rk corner near 14 kHz, to about 300 nV/rtHz at 10 kHz, where Rk's thermal noise
   reaches the gates through Ccm (``doc/noise.png``).
 - After pd falls, the output first falls below its power-down level by 36.8 mV (tt), 53.2 mV
