@@ -185,18 +185,18 @@ Known limitations
   forward-biased 0.75 to 0.78 V. The own rows ``cm_step_down`` and ``well_forward`` are not met.
 - The supply level comparator that holds the gates tied draws 1.75 times Iref at all times
   (1.8 uA at tt), because it must also see a supply that falls below the level after ``ready``.
-- The gates' release kicks the output by up to 4.2 mV at tt and 11.6 mV at fast_hot in the wake
-  runs, so the wake-up time at fast_hot ends just after ``ready`` rather than when the follower
-  first enters the 1% band.
+- The gates' release kicks the output by up to 4.2 mV at tt and 11.6 mV at fast_hot in the wake runs
+  of ``signoff run signoff/zinda.toml``, so the wake-up time at fast_hot ends just after ``ready``
+  rather than when the follower first enters the 1% band.
 - The input noise is 24.1 nV/rtHz at 1 MHz at tt and about 59 nV/rtHz at 100 kHz, but it rises
   below the loop's Rk corner near 14 kHz, to about 300 nV/rtHz at 10 kHz, where Rk's thermal noise
   reaches the gates through Ccm (``doc/noise.png``).
 - After pd falls, the output first falls below its power-down level by 36.8 mV (tt), 53.2 mV
   (slow_cold) and 24.7 mV (fast_hot) before it rises to its final value, and the inn well of a
-  follower is forward-biased by up to 468 mV (slow_cold). The output stage's sink now opens on a ramp after
-  its source, and what remains is stage 2's wake-up coupled through the Miller capacitors and the
-  feedforward capacitor. The own rows ``wake_dip`` and ``wake_well_forward`` are not met. Before pd
-  falls the well already sits 425 mV forward at tt on the output's power-down leakage.
+  follower is forward-biased by up to 468 mV (slow_cold). The output stage's sink now opens on a
+  ramp after its source, and what remains is stage 2's wake-up coupled through the Miller capacitors
+  and the feedforward capacitor. The own rows ``wake_dip`` and ``wake_well_forward`` are not met.
+  Before pd falls the well already sits 425 mV forward at tt on the output's power-down leakage.
 - A 200 mV follower step up slews at 0.049 V/us at slow_cold (0.135 V/us at tt) and ends 5.5 mV
   short of its final value after 18 us at slow_cold. A 200 mV step down settles only at fast_hot
   (11.4 us). The figures of every corner are in ``datasheet/results.md``.

@@ -1207,7 +1207,9 @@ carries 1.5 Iref (XMVP 24 um in 12 fingers), with XMVN 2.9 um, whose width sets 
 
 - Twice Iref (XMVP 32 um, XMVN 4.2 um in two fingers) ended 0.05 mV from the operating point at
   slow_cold, but the wake from the high power-down level at slow_hot (0.72 V) dipped 82.4 mV
-  against 71.0 mV, because gn came back sooner after the same kick through Cff.
+  against 71.0 mV, because gn came back sooner after the same kick through Cff. In the spread
+  configuration's openloop deck, sample 22 at slow_cold also found no operating point with
+  ``ready`` high in the deck's eight attempts.
 - 1.5 Iref ended 1.1 mV from it at slow_cold, within 1.3 mV at the twelve crossings below, and
   dipped 72.7 mV at slow_hot.
 - A timer capacitor of 6.5 pF instead, on the attempt's replica, released the ties 2.6 us later
@@ -1258,7 +1260,8 @@ every operating point has ``ready`` high. The listed misses moved by 2.3% or les
 
 Over the twelve crossings of 0.75 and 0.95 V, -20 and 85 C and tt (typical passives), ss (wcs) and
 ff (bcs), nominal, the mend gave 3.28 (ss, 0.75 V, 85 C) to 4.95 MHz, a phase margin of 52.1 deg or
-more, a gain margin of 10.83 dB or more and power-up within 14.6 us of a 1 us ramp. The step's
+more and a gain margin of 10.83 dB or more, and the recording copy of the powerup deck settled
+within 14.6 us of a 1 us ramp. The step's
 overshoot at ff, 0.75 V, 85 C with bcs passives is 25.7%, against 25.0% on a0aa85e: the own row
 ``step_overshoot`` misses there on both, by 0.03 points before and 0.7 points now, and that crossing
 is listed in ``signoff/pending``. Every other crossing gives 22.0% (fast_hot) or less.

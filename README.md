@@ -98,8 +98,7 @@ bcs). Mismatch rows use signoff's fixed seeds. The worst corner is given.
 A second models configuration, `signoff/zinda_spread.toml`, runs the same core at slow_hot (ss,
 0.75 V, 85 C, passives wcs), the crossing where the supply level that releases the gates is
 highest and the follower's unity-gain frequency lowest, and at slow_cold, with 40 mismatch samples.
-Its figures are from `signoff sim signoff/zinda_spread.toml level release openloop`, with the decks
-and seeds of `signoff run`:
+Its figures are from `signoff run signoff/zinda_spread.toml` as `.ci/run` makes it:
 
 | Figure | Limit | Result | Source | Bench |
 |---|---|---|---|---|
