@@ -45,6 +45,11 @@ Unless a row says otherwise, the input common mode is VDD-0.3 V, the load is 33 
 sources and the feedback resistor are 1 kOhm. The swing at slow_cold has no figure: its run found
 no operating point with ``ready`` high (``datasheet/results.md``).
 
+Start DC and AC analyses from the powered-up state, with a ``.nodeset`` of ``ready``,
+``xbias.charge`` and ``xbias.lvl`` at VDD and ``xbias.lvl_b`` at 0 in the macro's instance, as the
+benches use, and check that ``ready`` is high in each analysis, because each analysis solves its
+own operating point.
+
 Figures
 -------
 
@@ -64,7 +69,7 @@ slow corners (MNO twice as wide, Cc2 3.5 pF, Cff 6.5 pF and ``vrn`` at 1.5 Iref)
 ================================================================  ==================  ===========================  ===================  ============================  ================
 Figure                                                            Limit               Worst                        At                   Source                        Bench
 ================================================================  ==================  ===========================  ===================  ============================  ================
-Gain error, inverting at -1, 400 mVpp at 100 kHz                  at most 1%          0.37%                        fast_hot             extracted core                inverting
+Gain error at -1 with 100 kOhm resistors, 400 mVpp at 100 kHz     at most 1%          0.37%                        fast_hot             extracted core                inverting
 DC open-loop gain                                                 at least 60 dB      65.6 dB                      fast_hot             extracted core                openloop
 Unity-gain bandwidth into 33 pF                                   at least 3 MHz      3.44 MHz                     slow_cold            extracted core                openloop
 Unity-gain bandwidth, 20 mismatch samples                         at least 3 MHz      3.31 MHz                     slow_cold            extracted core                openloop
@@ -141,39 +146,39 @@ and seeds as ``signoff run signoff/zinda.toml``), or from the model where the ro
 change keeps the count and order of devices, so the mismatch draws are those of the design before
 it.
 
-=========================================  =====  =========  ========  =======
-Figure                                     tt     slow_cold  fast_hot  Unit
-=========================================  =====  =========  ========  =======
-Gain error at -1, 100 kHz                  0.14   0.09       0.37      %
-DC open-loop gain                          65.9   66.5       65.6      dB
-Unity-gain bandwidth                       4.04   3.44       4.95      MHz
-Phase margin                               61.9   67.4       54.5      deg
-Gain margin                                11.83  12.23      10.83     dB
-Input noise at 10 kHz                      296    263        320       nV/rtHz
-Input noise at 100 kHz                     59.0   44.9       79.7      nV/rtHz
-Input noise at 1 MHz                       24.1   23.0       24.8      nV/rtHz
-Offset sigma, 30 samples                   2.38   2.65       2.05      mV
-Wake-up to 1%                              6.92   11.5       7.48      us
-Output's fall after pd falls               36.8   53.2       24.7      mV
-Power-up to 1%, worst of 1 us and 100 us   6.26   10.7       9.46      us
-Supply level that releases the gates       0.633  0.649      0.620     V
-DC PSRR+                                   67.9   70.3       70.2      dB
-PSRR+ at 10 kHz                            68.8   67.0       63.2      dB
-PSRR+ at 100 kHz                           32.5   32.0       31.7      dB
-CMRR at DC                                 72.2   76.8       69.4      dB
-CMRR at 10 kHz                             66.9   64.4       67.6      dB
-CMRR at 100 kHz                            35.4   35.3       34.1      dB
-Pair-current loop crossover                423    378        319       kHz
-Pair-current loop phase margin             73.9   74.7       76.9      deg
-Pair-current loop gain margin              15.5   15.4       19.0      dB
-``vcmc`` at rest from the bias line        -13    -96        42        mV
-Common-mode step of 0.2 V up to 1%         6.28   16.3       1.27      us
-Common-mode step of 0.2 V back down to 1%  21.4   36.2       9.63      us
-Overshoot of a 10 mV follower step         13.4   10.5       22.0      %
-Model's noise error at 1 MHz               9.5    12.8       5.1       %
-THD at -1, 400 mVpp, 100 kHz, model        0.048  0.075      0.028     %
-THD at -1, 400 mVpp, 100 kHz, transistors  0.052  0.087      0.033     %
-=========================================  =====  =========  ========  =======
+===================================================  =====  =========  ========  =======
+Figure                                               tt     slow_cold  fast_hot  Unit
+===================================================  =====  =========  ========  =======
+Gain error at -1 with 100 kOhm resistors, 100 kHz    0.14   0.09       0.37      %
+DC open-loop gain                                    65.9   66.5       65.6      dB
+Unity-gain bandwidth                                 4.04   3.44       4.95      MHz
+Phase margin                                         61.9   67.4       54.5      deg
+Gain margin                                          11.83  12.23      10.83     dB
+Input noise at 10 kHz                                296    263        320       nV/rtHz
+Input noise at 100 kHz                               59.0   44.9       79.7      nV/rtHz
+Input noise at 1 MHz                                 24.1   23.0       24.8      nV/rtHz
+Offset sigma, 30 samples                             2.38   2.65       2.05      mV
+Wake-up to 1%                                        6.92   11.5       7.48      us
+Output's fall after pd falls                         36.8   53.2       24.7      mV
+Power-up to 1%, worst of 1 us and 100 us             6.26   10.7       9.46      us
+Supply level that releases the gates                 0.633  0.649      0.620     V
+DC PSRR+                                             67.9   70.3       70.2      dB
+PSRR+ at 10 kHz                                      68.8   67.0       63.2      dB
+PSRR+ at 100 kHz                                     32.5   32.0       31.7      dB
+CMRR at DC                                           72.2   76.8       69.4      dB
+CMRR at 10 kHz                                       66.9   64.4       67.6      dB
+CMRR at 100 kHz                                      35.4   35.3       34.1      dB
+Pair-current loop crossover                          423    378        319       kHz
+Pair-current loop phase margin                       73.9   74.7       76.9      deg
+Pair-current loop gain margin                        15.5   15.4       19.0      dB
+``vcmc`` at rest from the bias line                  -13    -96        42        mV
+Common-mode step of 0.2 V up to 1%                   6.28   16.3       1.27      us
+Common-mode step of 0.2 V back down to 1%            21.4   36.2       9.63      us
+Overshoot of a 10 mV follower step                   13.4   10.5       22.0      %
+Model's noise error at 1 MHz                         9.5    12.8       5.1       %
+THD at -1, 400 mVpp, 100 kHz, model                  0.048  0.075      0.028     %
+THD at -1, 400 mVpp, 100 kHz, transistors            0.052  0.087      0.033     %
+===================================================  =====  =========  ========  =======
 
 Known limitations
 -----------------

@@ -87,6 +87,12 @@ Findings on the plan
      - major
      - MNO twice as wide, Cc2 3.5 pF, Cff 6.5 pF, ``vrn`` at 1.5 Iref.
      - zinda_spread openloop, 40 samples: 3.058 MHz worst.
+   * - Analysis conditions
+     - Gain error rows omitted their 100 kOhm resistors, and analyses with ``xbias.lvl`` free can
+       settle with ``ready`` low.
+     - minor
+     - Rows name them. Operating conditions give the benches' nodeset and ``ready`` check.
+     - inverting bench, Rin and Rf 100 kOhm.
 
 Cases from the second review
 ----------------------------

@@ -65,7 +65,7 @@ bcs). Mismatch rows use signoff's fixed seeds. The worst corner is given.
 
 | Figure | Specification | Result | Worst at | Source | Bench |
 |---|---|---|---|---|---|
-| Gain error, inverting at -1, 400 mVpp at 100 kHz | at most 1% | 0.37% | fast_hot | extracted core | inverting |
+| Gain error at -1 with 100 kOhm resistors, 400 mVpp at 100 kHz | at most 1% | 0.37% | fast_hot | extracted core | inverting |
 | DC open-loop gain | at least 60 dB | 65.6 dB | fast_hot | extracted core | openloop |
 | Unity-gain bandwidth into 33 pF | at least 3 MHz | 3.44 MHz | slow_cold | extracted core | openloop |
 | Unity-gain bandwidth, 20 mismatch samples | at least 3 MHz | 3.31 MHz | slow_cold | extracted core | openloop |
