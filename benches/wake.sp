@@ -21,8 +21,8 @@ Rfb out inn 1k
 * find, so the powered-up state is given as a first guess.
 .nodeset v(ready)={vdd} v(xdut.xbias.charge)={vdd} v(xdut.xbias.lvl)={vdd} v(xdut.xbias.lvl_b)=0 v(xdut.xcm.vint)=0.25 v(out)={vdd-0.3} v(inn)={vdd-0.3}
 * In power-down the output floats on junction and channel leakages. At slow_cold, with the default
-* abstol of 1 pA and gmin of 1 pS, Newton stopped at 0.34 or at 0.66 V on it as the sizes changed,
-* so the transient's power-down state is solved with both at 1 fA.
+* abstol of 1 pA and gmin of 1 pS, its level came out at 0.34 or at 0.66 V as the sizes changed, so
+* the deck runs with abstol at 1 fA and gmin at 1 fS.
 .options method=gear reltol=1e-4 itl1=500 rshunt=1e15 abstol=1e-15 gmin=1e-15
 .include operating_point.inc
 .control

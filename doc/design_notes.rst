@@ -1220,10 +1220,13 @@ The power-down state's operating point of the wake deck. With the mend the wake 
 started the output from 0.661 V instead of 0.335 V and printed a dip of 75.3 mV. In power-down the
 output floats on junction and channel leakages at -20 C, and with the default abstol of 1 pA and
 gmin of 1 pS Newton stopped at either level as the sizes changed. On the mended cells the deck as it
-was and a copy with abstol alone at 1 fA gave 0.661 V, and a copy with both at 1 fA gave 0.335 V.
-The wake deck now solves with abstol and gmin at 1 fA. On a0aa85e it gives the same figures as
-before at tt, slow_cold and fast_hot (43.4, 61.7 and 30.2 mV; 461, 458 and 405 mV) and the same
-wake-up times.
+was and a copy with abstol alone at 1 fA gave 0.661 V, and a copy with abstol at 1 fA and gmin at
+1 fS gave 0.335 V. The wake deck now runs with abstol at 1 fA and gmin at 1 fS. On a0aa85e it gives
+the same figures as before at tt, slow_cold and fast_hot (43.4, 61.7 and 30.2 mV; 461, 458 and
+405 mV) and the same wake-up times. With these tolerances Newton's method does not find the
+power-down state at slow_cold. In the CI run of bdb1f4e its gmin and source stepping failed, the
+transient started from ngspice's 2 ps transient fallback (out at 1 mV), and out rose to 0.3352 V
+within 1 us and held it within 0.02 mV until pd fell at 2 us.
 
 Figures with the core extracted. For the mend, from ``signoff sim`` runs in a working
 configuration (not committed) whose cells are those of this change: the spread configuration's
