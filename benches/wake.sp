@@ -20,9 +20,11 @@ Rfb out inn 1k
 * The detector latch, the follower loop and the pair-current loop make the operating point hard to
 * find, so the powered-up state is given as a first guess.
 .nodeset v(ready)={vdd} v(xdut.xbias.charge)={vdd} v(xdut.xbias.lvl)={vdd} v(xdut.xbias.lvl_b)=0 v(xdut.xcm.vint)=0.25 v(out)={vdd-0.3} v(inn)={vdd-0.3}
-* In power-down the output floats on junction and channel leakages. At slow_cold, with the default
-* abstol of 1 pA and gmin of 1 pS, its level came out at 0.34 or at 0.66 V as the sizes changed, so
-* the deck runs with abstol at 1 fA and gmin at 1 fS.
+* In power-down the output floats on junction and channel leakages, and at slow_cold its DC level
+* is 0.661 V. With abstol at 1 fA and gmin at 1 fS Newton does not find that state at slow_cold,
+* the transient starts from ngspice's fallback with out near 0 V, and out sits at 0.335 V when pd
+* falls 2 us after power-up, as the leakages charge the load only slowly. The wake-up is judged
+* from there.
 .options method=gear reltol=1e-4 itl1=500 rshunt=1e15 abstol=1e-15 gmin=1e-15
 .include operating_point.inc
 .control

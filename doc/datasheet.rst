@@ -65,6 +65,10 @@ slow_hot, and ``signoff sim datasheet/datasheet.toml BENCH --corner CORNER``
 (``make datasheet``) for the figures without a limit. Mismatch rows use signoff's fixed seeds. Every
 figure is from the design with the output stage change that lifts the unity-gain frequency at the
 slow corners (MNO twice as wide, Cc2 3.5 pF, Cff 6.5 pF and ``vrn`` at 1.5 Iref).
+The wake deck starts the wake-up 2 us after power-up. The output's fall after a long power-down is
+from the same deck with ngspice's default abstol and gmin, which solve the output's DC level in
+power-down (0.661 V at slow_cold), in a ``signoff sim`` run at slow_cold on 932c85f (a working copy,
+not committed).
 
 ================================================================  ==================  ===========================  ===================  ============================  ================
 Figure                                                            Limit               Worst                        At                   Source                        Bench
@@ -99,7 +103,7 @@ Pair-current loop, gain margin (own row)                          at least 10 dB
 Pair-current loop, gain margin, 20 samples (own row)              at least 10 dB      15.0 dB                      slow_cold            extracted core                cmloop
 Common-mode step of 0.2 V back down (own row, not met)            at most 20 us       36.2 us                      slow_cold            extracted core                cmstep_down
 Input well forward bias during the steps (own row, not met)       at most 400 mV      780 mV                       tt                   extracted core                cmstep
-Output's fall after pd falls (own row, not met)                   at most 50 mV       53.2 mV                      slow_cold            extracted core                wake
+Output's fall after pd falls (own row, not met)                   at most 50 mV       75.3 mV (long power-down)    slow_cold            extracted core                wake
 Inn well forward bias during the wake-up (own row, not met)       at most 400 mV      468 mV                       slow_cold            extracted core                wake
 Power-up to 1%, 300 us and 1 ms ramps (own row)                   at most 20 us       0 us (inside 1% at the end)  every corner         extracted core                powerup
 Supply level that releases the gates (own row)                    0.6 to 0.72 V       0.620 V                      fast_hot             extracted core                level
@@ -144,7 +148,8 @@ From the extracted core in ``signoff sim signoff/zinda.toml`` runs of every benc
 corners on the design with the output stage change for the slow corners (the same decks, netlists
 and seeds as ``signoff run signoff/zinda.toml``), or from the model where the row says so. That
 change keeps the count and order of devices, so the mismatch draws are those of the design before
-it.
+it. The output's fall at slow_cold is the one after a long power-down, from the run named under
+Figures.
 
 ===================================================  =====  =========  ========  =======
 Figure                                               tt     slow_cold  fast_hot  Unit
@@ -159,7 +164,7 @@ Input noise at 100 kHz                               59.0   44.9       79.7     
 Input noise at 1 MHz                                 24.1   23.0       24.8      nV/rtHz
 Offset sigma, 30 samples                             2.38   2.65       2.05      mV
 Wake-up to 1%                                        6.92   11.5       7.48      us
-Output's fall after pd falls                         36.8   53.2       24.7      mV
+Output's fall after pd falls                         36.8   75.3       24.7      mV
 Power-up to 1%, worst of 1 us and 100 us             6.26   10.7       9.46      us
 Supply level that releases the gates                 0.633  0.649      0.620     V
 DC PSRR+                                             67.9   70.3       70.2      dB
@@ -197,11 +202,13 @@ Known limitations
   below the loop's Rk corner near 14 kHz, to about 300 nV/rtHz at 10 kHz, where Rk's thermal noise
   reaches the gates through Ccm (``doc/noise.png``).
 - After pd falls, the output first falls below its power-down level by 36.8 mV (tt), 53.2 mV
-  (slow_cold) and 24.7 mV (fast_hot) before it rises to its final value, and the inn well of a
-  follower is forward-biased by up to 468 mV (slow_cold). The output stage's sink now opens on a
-  ramp after its source, and what remains is stage 2's wake-up coupled through the Miller capacitors
-  and the feedforward capacitor. The own rows ``wake_dip`` and ``wake_well_forward`` are not met.
-  Before pd falls the well already sits 425 mV forward at tt on the output's power-down leakage.
+  (slow_cold) and 24.7 mV (fast_hot) when pd falls 2 us after power-up, and by 75.3 mV at slow_cold
+  after a long power-down, when the output has floated up to 0.661 V, before it rises to its final
+  value. The inn well of a follower is forward-biased by up to 468 mV (slow_cold). The output
+  stage's sink now opens on a ramp after its source, and what remains is stage 2's wake-up coupled
+  through the Miller capacitors and the feedforward capacitor. The own rows ``wake_dip`` and
+  ``wake_well_forward`` are not met. Before pd falls the well already sits 425 mV forward at tt on
+  the output's power-down leakage.
 - A 200 mV follower step up slews at 0.049 V/us at slow_cold (0.135 V/us at tt) and ends 5.5 mV
   short of its final value after 18 us at slow_cold. A 200 mV step down settles only at fast_hot
   (11.4 us). The figures of every corner are in ``datasheet/results.md``.

@@ -1216,17 +1216,19 @@ carries 1.5 Iref (XMVP 24 um in 12 fingers), with XMVN 2.9 um, whose width sets 
   and still ended 1.2 mV off. It was not kept, because it does not act at the cause and lengthens
   every wake-up.
 
-The power-down state's operating point of the wake deck. With the mend the wake deck at slow_cold
-started the output from 0.661 V instead of 0.335 V and printed a dip of 75.3 mV. In power-down the
-output floats on junction and channel leakages at -20 C, and with the default abstol of 1 pA and
-gmin of 1 pS Newton stopped at either level as the sizes changed. On the mended cells the deck as it
-was and a copy with abstol alone at 1 fA gave 0.661 V, and a copy with abstol at 1 fA and gmin at
-1 fS gave 0.335 V. The wake deck now runs with abstol at 1 fA and gmin at 1 fS. On a0aa85e it gives
-the same figures as before at tt, slow_cold and fast_hot (43.4, 61.7 and 30.2 mV; 461, 458 and
-405 mV) and the same wake-up times. With these tolerances Newton's method does not find the
-power-down state at slow_cold. In the CI run of bdb1f4e its gmin and source stepping failed, the
-transient started from ngspice's 2 ps transient fallback (out at 1 mV), and out rose to 0.3352 V
-within 1 us and held it within 0.02 mV until pd fell at 2 us.
+The power-down state's operating point of the wake deck. In power-down the output floats on junction
+and channel leakages at -20 C, and its DC level at slow_cold is 0.661 V. The wake deck runs with
+abstol at 1 fA and gmin at 1 fS. With them Newton's gmin and source stepping fail for the power-down
+state at slow_cold, the transient starts from ngspice's 2 ps transient fallback with out at 1 mV,
+and out rises to 0.3352 V within 1 us and stays within 0.03 mV of it until pd falls at 2 us. That is
+not the output's DC level, since the leakages charge the 33 pF load only slowly. So the deck's
+slow_cold figures are for a wake-up 2 us after power-up, and the dip after a long power-down is
+larger. ``signoff sim signoff/zinda.toml wake --corner slow_cold`` on 932c85f gave a dip of 53.16 mV
+from 0.3352 V. The same run with the deck's earlier options (ngspice's default abstol of 1 pA and
+gmin of 1 pS, as at a9e73b3, in a working copy not committed) solved the power-down state and gave
+75.28 mV from 0.6612 V, with the wake-up to 1% in 11.36 us and the inn well 374.7 mV forward. On
+a0aa85e the deck gives the same figures with either options at tt, slow_cold and fast_hot (43.4,
+61.7 and 30.2 mV; 461, 458 and 405 mV) and the same wake-up times.
 
 Figures with the core extracted. For the mend, from ``signoff sim`` runs in a working
 configuration (not committed) whose cells are those of this change: the spread configuration's

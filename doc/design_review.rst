@@ -93,6 +93,12 @@ Findings on the plan
      - minor
      - Rows name them. Operating conditions give the benches' nodeset and ``ready`` check.
      - inverting bench, Rin and Rf 100 kOhm.
+   * - Wake dip's start
+     - At slow_cold the wake deck starts at 0.335 V, below the output's 0.661 V power-down
+       level, and understates the dip.
+     - minor
+     - Documents give 75.3 mV as the worst.
+     - wake, slow_cold, default tolerances: 75.28 mV.
 
 Cases from the second review
 ----------------------------

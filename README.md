@@ -114,10 +114,10 @@ configurations (`signoff/zinda_ref.toml`, `signoff/zinda_input.toml`), Magic's D
 drc-magic`) and our own measurement of LU.b and the wide-metal spacings (`make rules`).
 
 Not met, and listed in `signoff/pending` with their figures: the step back down at tt and slow_cold
-and the forward bias of the input well that it causes, the output's fall after pd falls (53.2 mV at
-slow_cold against 50 mV), the inn well's forward bias during the wake-up (468 mV at slow_cold against
-400 mV), and the step's overshoot at ff, 0.75 V, 85 C with the fast passives (25.7% against 25%), a
-crossing that no configuration runs.
+and the forward bias of the input well that it causes, the output's fall after pd falls (75.3 mV at
+slow_cold after a long power-down against 50 mV), the inn well's forward bias during the wake-up
+(468 mV at slow_cold against 400 mV), and the step's overshoot at ff, 0.75 V, 85 C with the fast
+passives (25.7% against 25%), a crossing that no configuration runs.
 The four leaf cells not yet drawn (`zinda_bias`, `zinda_stage2`, `zinda_output`, `zinda_cmloop`) and
 the whole macro's top cell, LEF and symbol are listed there too, and the next lock's limits files
 for the four cells sit unchanged in `signoff/`.
