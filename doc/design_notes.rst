@@ -1227,8 +1227,8 @@ larger. ``signoff sim signoff/zinda.toml wake --corner slow_cold`` on 932c85f ga
 from 0.3352 V. The same run with the deck's earlier options (ngspice's default abstol of 1 pA and
 gmin of 1 pS, as at a9e73b3, in a working copy not committed) solved the power-down state and gave
 75.28 mV from 0.6612 V, with the wake-up to 1% in 11.36 us and the inn well 374.7 mV forward. On
-a0aa85e the deck gives the same figures with either options at tt, slow_cold and fast_hot (43.4,
-61.7 and 30.2 mV; 461, 458 and 405 mV) and the same wake-up times.
+a0aa85e the deck gives the same figures with either set of options at tt, slow_cold and fast_hot
+(43.4, 61.7 and 30.2 mV; 461, 458 and 405 mV) and the same wake-up times.
 
 Figures with the core extracted. For the mend, from ``signoff sim`` runs in a working
 configuration (not committed) whose cells are those of this change: the spread configuration's
@@ -1266,7 +1266,7 @@ every operating point has ``ready`` high. The listed misses moved by 2.3% or les
 Over the twelve crossings of 0.75 and 0.95 V, -20 and 85 C and tt (typical passives), ss (wcs) and
 ff (bcs), nominal, the mend gave 3.28 (ss, 0.75 V, 85 C) to 4.95 MHz, a phase margin of 52.1 deg or
 more and a gain margin of 10.83 dB or more, and the recording copy of the powerup deck settled
-within 14.6 us of a 1 us ramp. The step's
-overshoot at ff, 0.75 V, 85 C with bcs passives is 25.7%, against 25.0% on a0aa85e: the own row
-``step_overshoot`` misses there on both, by 0.03 points before and 0.7 points now, and that crossing
-is listed in ``signoff/pending``. Every other crossing gives 22.0% (fast_hot) or less.
+within 14.6 us of a 1 us ramp. The step's overshoot at ff, 0.75 V, 85 C with bcs passives is 25.7%,
+against 25.0% on a0aa85e: the own row ``step_overshoot`` misses there on both, by 0.03 points before
+and 0.7 points now, and that crossing is listed in ``signoff/pending``. Every other crossing gives
+22.0% (fast_hot) or less.

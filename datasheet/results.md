@@ -3,11 +3,12 @@
 These are the figures that an integrator asks for first and that the specification does not hold to
 a limit: output swing, input common-mode range, input bias current, slew and settling, and PSRR+
 against frequency. Every figure is from the transistors with `zinda_input` and `zinda_ref` extracted
-from their layout and the bias block, the pair-current loop, stage 2 and the output stage from
-their schematics (source "extracted core"). The tables are from the commands of `make datasheet` on
-the design with the output stage change for the slow corners' unity-gain frequency (MNO twice as
-wide, Cc2 3.5 pF, Cff 6.5 pF and `vrn` at 1.5 Iref). The benches are plain ngspice decks in `datasheet/` and run through
-`datasheet/datasheet.toml`, a configuration of kind models with no rows, so nothing here gates CI.
+from their layout and the bias block, the pair-current loop, stage 2 and the output stage from their
+schematics (source "extracted core"). The tables are from the commands of `make datasheet` on the
+design with the output stage change for the slow corners' unity-gain frequency (MNO twice as wide,
+Cc2 3.5 pF, Cff 6.5 pF and `vrn` at 1.5 Iref). The benches are plain ngspice decks in `datasheet/`
+and run through `datasheet/datasheet.toml`, a configuration of kind models with no rows, so nothing
+here gates CI.
 
 Each figure was taken with one bench at one corner per command:
 
